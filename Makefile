@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1
 
-.PHONY: all venv gds views reports test pytest signoff pending clean
+.PHONY: all venv gds views reports sizing test pytest signoff pending clean
 
 SOURCES := $(wildcard vosum/*.py vosum/views/*.py cells/*/*.py cells/*/*.cdl)
 
@@ -29,6 +29,11 @@ views: venv build/.cells
 
 reports: venv
 	$(PY) -m vosum.cases report
+
+# sizing grid of FA_CSINK_X1 on its extracted wiring: outside CI, about 15 min on 8 cores
+sizing: gds
+	signoff extract signoff/vosum.toml FA_CSINK_X1
+	$(PY) -m vosum.sizing FA_CSINK_X1 --out reports/sizing.md
 
 pytest: venv
 	$(PY) -m pytest -q tests

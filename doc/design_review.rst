@@ -1,32 +1,176 @@
-Second review of the plan: cases that held
-==========================================
+..
+   -------------------------------------------------------------------------------------------
+   design_review.rst: the project's one table of review findings
+   -------------------------------------------------------------------------------------------
 
-Cases from the second review (issue "Cases from a second review of the plan"), each checked
-against the design as built; the project's answer is in the closing note of that issue.
+Design review findings and what covers them
+===========================================
 
-1. S unloaded in the swing rows
-   Held for the plan's adder, whose S was the restored pass node: in a throwaway schematic
-   probe of that earlier version (not kept in the repository), at the slow corner the worst
-   distance from the rail 2 ns after a change grew from under 1 mV with 2 fF on S to over
-   250 mV with 10 fF. FA_CSINK_X1 now drives S from an inverter on the pass node
-   SI, and the swing bench loads S and CO with 20 fF (benches/swing.py). The Liberty
-   max_capacitance that must cover it waits for the Liberty (signoff/pending).
+1. Scope
+--------
 
-2. Input pins driving S through pass transistors
-   Held: a single-rail NMOS pass sum passes one input pin onto S whichever two complements it
-   uses. The pass network now passes the internal BN and CO onto SI, and S is an inverter
-   output, so no input pin sees the load of S. The STA case with INV_X1 driving the inputs
-   waits for INV_X1 and the STA comparison (signoff/pending).
+This table holds every finding of the shared design review (its first round, IDs O, L and B,
+and its second round, IDs R2), the finding that building BIAS added (O2a), and the five cases
+of an earlier review of the first adder (C1 to C5). Each row gives the failing case, its
+severity, the fix or the reason there is none, and the test or run that covers it, or "open".
 
-3. Eight vectors in order leave some changes of S untested
-   Held: a binary count of A B CI makes 7 of the 56 ordered changes. The swing bench now walks
-   an Euler tour of all 56 (each from a settled state) and reports the worst of them.
+Severity is high where the case breaks a cell's function or its sign-off, medium where it
+makes a reported figure wrong or a CI run fail, and low where it costs time or clarity only.
+A row that is open also stands in ``signoff/pending`` unless it waits only on a part of the
+library that is not built, whose own pending row then covers it.
 
-4. S delay taken at 50 %, below the restore step
-   Held for the plan's S. With S now an inverter output its 50 % point follows the restore of
-   SI, whose step (duration and height) the swing bench prints as its own rows. The STA check
-   through a high-threshold receiver waits for the STA comparison (signoff/pending).
+2. Findings
+-----------
 
-5. Liberty freshness ignores the BIAS fixture
-   Held as a rule for the characteriser, which is not built: each adder's fingerprint must
-   cover BIAS's layout and schematic (signoff/pending).
+The findings follow, in the order of the shared review and then the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - O1 = L1
+     - With VBN on track 1 and rails at most 0.30 um wide, a source contact straddles the row
+       edge and its Activ enters the abutted row: Act.b and Cnt.b fail in abutment.
+     - high
+     - Identical full-width tie strips under both rails in every cell, 0.30 um rails, and each
+       source's Activ running under the bias track into its strip.
+     - ``tests/test_template.py`` (rail width, M1.b to the track); ``tests/test_flip.py``
+       (two rows in N/FS and FS/N at every site offset keep four nets apart); signoff
+       ``abutment`` in ``make test`` for BIAS, TAP, FILL and FA_CSINK_X1.
+   * - O2 = L6
+     - Each row's VBN and VBP are their own Metal1 tracks, so a block of two rows has the bias
+       nets open between rows, and TAP and FILL added after the netlist are on no net.
+     - high
+     - BIAS carries edge-to-edge Metal2 straps on VBN and VBP; the block flow places one BIAS
+       per row in one column and re-runs ``add_global_connection`` after TAP and filler.
+     - ``tests/test_flip.py::test_stacked_bias_joins_rows``. The block part is open: the
+       block is not built.
+   * - O2a
+     - A BIAS over another shifted by two sites puts the VBP strap on the VBN strap.
+     - high
+     - Every BIAS of a block stands in one column.
+     - ``tests/test_flip.py::test_bias_column_rule`` shows the short. The check on a placed
+       block is open: the block is not built.
+   * - O3
+     - The block has no schematic, so it cannot be extracted or compared with ngspice.
+     - high
+     - ``rca8.py`` writes the block's CDL beside its Verilog.
+     - open: the block is not built.
+   * - O4 = L5 = B2
+     - CI skipped most of its work, and the whole of it would run over the time limit.
+     - medium
+     - Characterisation outside CI behind a layout fingerprint; one block; a CI budget per
+       step, measured as each step lands.
+     - The README's CI table, measured on ``.ci/run``. Open for the steps not built (Liberty
+       freshness, the block, the STA comparison).
+   * - O5
+     - Router Metal2 on a device column closes the Metal2 tracks that a pin needs.
+     - medium
+     - Router Metal2 only on the template's Metal2 grid; each pin bar's Via1 columns cost
+       more to the router; pin access is counted per pin.
+     - ``tests/test_router.py``, ``tests/test_pinaccess.py``,
+       ``tests/test_pinaccess_cells.py`` (every signal pin of BIAS and FA_CSINK_X1 has two
+       access columns).
+   * - L2
+     - At the slow corner the restore of the pass node takes tens of ns; a swing row read after
+       settling would pass it.
+     - high
+     - The locked swing rows read S and CO 2 ns after each of the 56 input changes at both
+       corners; the sizing runs at both corners on the extracted wiring with a margin case.
+     - signoff ``spec:csink_full_swing`` after extraction at typ and slow;
+       ``reports/sizing.md`` (margin case at twice the SI and XR wiring); own rows
+       ``csink_step_duration`` and ``csink_step_height``.
+   * - L3
+     - A BIAS fixture for every cell puts BIAS's current into every cell's leakage.
+     - medium
+     - Only the BBL-PT adders get the fixture, a BIAS powered from a copy of VDD; the swing
+       bench gives each adder its own VDD source.
+     - ``signoff/vosum.toml`` (fixture on FA_CSINK_X1 alone);
+       ``tests/test_static_current.py`` (the bench's current is the sink's, not BIAS's).
+   * - L4
+     - The router fault aimed at a cell with no Metal2, and the VBN fault aimed at a row that
+       VBN does not reach, could be caught by nothing.
+     - medium
+     - Each fault names its target, and a test shows the target is the only path.
+     - signoff ``faults`` (``swing_vbn_to_vss`` fails ``spec:csink_full_swing``,
+       ``router_metal2_dropped`` fails ``lvs:FA_CSINK_X1``);
+       ``tests/test_fault_targets.py``.
+   * - B1
+     - Characterising every side state at every grid point needs 13,000 to 23,000 runs.
+     - medium
+     - Side states searched at the grid's four corner points, then one sweep per arc.
+     - open: the characteriser is not built.
+   * - B3
+     - A block listed as a library cell gets the logic check over every input vector.
+     - medium
+     - Blocks live in their own analog configuration, never in the library's.
+     - open: the block is not built.
+   * - B4, B5
+     - The first issues each held several issues' work.
+     - low
+     - One issue per line of the plan's order.
+     - The issue list.
+   * - Smaller
+     - XOR2_CPL_X1 had a complementary-pair rule but single-rail ports.
+     - low
+     - Its ports are A AN B BN.
+     - open: the cell is not built.
+   * - R2-1
+     - With the pass network fed from CO, the CI to S delay at slow grows from 0.97 ns with
+       2 fF on CO to 3.31 ns with 300 fF, and a Liberty table of S has no axis for CO's load.
+     - high
+     - A private carry inverter from X feeds the pass network (31 devices).
+     - signoff ``spec:csink_s_co_load`` (bench ``benches/coload.sp``, at most 5 %, both
+       corners, after extraction); ``tests/test_coload.py`` shows the bench fails the
+       schematic whose pass network takes CO.
+   * - R2-2
+     - The ripple bench measures the faster of the two propagate states, so STA reads 36 %
+       over ngspice although the model is right.
+     - medium
+     - The ripple bench runs both propagate states; STA is compared per edge with the slower.
+     - open: the block is not built.
+   * - R2-3
+     - CI rebuilds the library several times and would rerun the room search.
+     - medium
+     - One make target per cell, faults rebuild their own cell, pytest reads ``build/``.
+     - open: ``make`` builds each cell once, but pytest and each layout fault still rebuild
+       FA_CSINK_X1 (the compact generator's issue).
+   * - R2-4
+     - Characterisation needs about 10,100 runs, not 6,000.
+     - low
+     - The count is restated; the budget is set from one adder timed at both corners.
+     - open: the characteriser is not built.
+   * - C1
+     - An unloaded S hides a restore that a load would slow.
+     - high
+     - S is an inverter output; the swing bench loads S and CO with 20 fF.
+     - signoff ``spec:csink_full_swing``. The Liberty ``max_capacitance`` that must cover
+       20 fF is open (pending row ``plan:review:case1_max_cap``).
+   * - C2
+     - A single-rail pass sum passes an input pin onto S.
+     - high
+     - The pass network passes the inner BN and a private carry onto SI; S is an inverter.
+     - The CDL (``cells/FA_CSINK_X1/FA_CSINK_X1.cdl``). The STA case with INV_X1 driving the
+       inputs is open (pending row ``plan:review:case2_sta_driven``).
+   * - C3
+     - Eight vectors in count order leave 49 of the 56 changes of S untested.
+     - medium
+     - The swing bench walks an Euler tour of all 56 ordered changes.
+     - ``benches/swing.py`` (the deck asserts 56 distinct changes);
+       ``tests/test_swing_bench.py``.
+   * - C4
+     - A 50 % delay of S is taken below the restore step.
+     - medium
+     - S is an inverter output, and SI's step has rows of its own.
+     - Own rows ``csink_step_duration`` and ``csink_step_height``. The STA check through a
+       high-threshold receiver is open (pending row ``plan:review:case4_sta_restore``).
+   * - C5
+     - A Liberty fingerprint that ignores the BIAS fixture stays fresh when BIAS changes.
+     - medium
+     - Each adder's fingerprint covers BIAS's layout and schematic.
+     - open: the characteriser is not built (pending row ``plan:review:case5_fixture_fresh``).

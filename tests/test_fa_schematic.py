@@ -20,7 +20,7 @@ SETTLE = 0.10          # outputs within 10 % of their rail, as signoff's logic c
 def test_device_count():
     sub = read_cdl(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL)
     kinds = Counter(d.model for d in sub.devices)
-    assert kinds == {"sg13_lv_nmos": 17, "sg13_lv_pmos": 12}, kinds
+    assert kinds == {"sg13_lv_nmos": 18, "sg13_lv_pmos": 13}, kinds
     assert sub.ports == ["A", "B", "CI", "S", "CO", "VDD", "VSS", "VBN", "VBP"]
 
 

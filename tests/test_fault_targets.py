@@ -35,13 +35,13 @@ def test_gate_contacts_are_the_only_joint(built, net, inst, count):
 
 
 def test_bn_metal2_is_its_only_path(built):
-    # fault 5 drops the router's Metal2 of BN: it has one segment, and without it BN opens
+    # fault 5 drops the router's Metal2 of BN: BN has some, and without it BN opens
     fa = built["FA_CSINK_X1"]
-    segs = [e for e in fa.channel.edges["BN"] if e[0][0] == e[1][0] == "m2"]
-    assert segs, "precondition: BN has router Metal2 in FA_CSINK_X1"
-    xs = {fa.channel.grid.xs[e[0][1]] for e in segs}
-    assert len(xs) == 1, f"BN's Metal2 runs on more than one column: {xs}"
-    m2 = [r for lay, r in fa.drawing.rects if lay == "Metal2" and abs(r.cx - next(iter(xs))) < 1e-6]
+    g = fa.channel.grid
+    nodes = [(g.xs[c], g.ys[r]) for layer, c, r in fa.channel.nets["BN"] if layer == "m2"]
+    assert nodes, "precondition: BN has router Metal2 in FA_CSINK_X1"
+    m2 = [r for lay, r in fa.drawing.rects if lay == "Metal2" and
+          any(abs(r.cx - x) < 1e-6 and r.y0 <= y <= r.y1 for x, y in nodes)]
     opens, _ = without(fa, lambda lay, r: (lay == "Metal2" and r in m2) or
                        (lay == "Via1" and any(r.overlaps(m) for m in m2)))
     assert "BN" in opens

@@ -107,7 +107,7 @@ class Cell:
 
     def place_chain(self, kind, w, items, regions, x, y, tied=(), bare=(), gap=0.0):
         """Devices in series on one strip: items [(instance, L, gate net)], regions the nets of
-        the len(items) + 1 regions left to right. Regions in tied reach their tie strip through
+        the len(items) + 1 regions left to right. An instance INST.k is finger k of INST. Regions in tied reach their tie strip through
         Activ; regions in bare get no contact. A gate on VBN (nmos) or VBP (pmos) is contacted
         on its bias track. Returns the placed devices."""
         if len(regions) != len(items) + 1:
@@ -394,21 +394,37 @@ def build(name, root=ROOT):
     return cell
 
 
+def device(inst):
+    """The CDL device of a placed instance or finger: MN15.2 is a finger of MN15."""
+    return inst.split(".")[0]
+
+
 def check_against_cdl(cell, sub):
     """Each placed device must be the CDL's device of the same name, with equal model, W, L, nf
-    and nets; every CDL device placed; every port a pin."""
-    placed = {inst: (m, nets) for inst, m, nets in cell.devices}
+    and nets; every CDL device placed; every port a pin. The fingers of one device are placed
+    as INST.1, INST.2, ...: their widths add up and each has the device's nets."""
+    placed = {}
+    for inst, m, nets in cell.devices:
+        placed.setdefault(device(inst), []).append((inst, m, nets))
     for dev in sub.devices:
         if dev.name not in placed:
             raise CellError(f"{sub.path}:{dev.line}: {dev.name} is in the CDL but not placed in {cell.name}")
-        m, nets = placed.pop(dev.name)
-        if m.model != dev.model or abs(m.w * m.nf - dev.w) > 1e-6 or abs(m.l - dev.l) > 1e-6 or m.nf != dev.nf:
+        fingers = placed.pop(dev.name)
+        names = sorted(i for i, _, _ in fingers)
+        if len(fingers) > 1 and names != sorted(f"{dev.name}.{k}" for k in range(1, len(fingers) + 1)):
+            raise CellError(f"{cell.name}: fingers of {dev.name} are placed as {names}")
+        models = {m.model for _, m, _ in fingers}
+        lengths = {m.l for _, m, _ in fingers}
+        w = sum(m.w * m.nf for _, m, _ in fingers)
+        nf = sum(m.nf for _, m, _ in fingers)
+        if models != {dev.model} or abs(w - dev.w) > 1e-6 or lengths != {dev.l} or nf != dev.nf:
             raise CellError(f"{sub.path}:{dev.line}: {dev.name} is {dev.model} W={dev.w} L={dev.l} nf={dev.nf} "
-                            f"in the CDL but drawn as {m.model} W={m.w * m.nf} L={m.l} nf={m.nf}")
-        sd = {nets[k] for k in nets if k.startswith("r")}
-        if nets.get("G") != dev.g or sd != {dev.d, dev.s}:
-            raise CellError(f"{sub.path}:{dev.line}: {dev.name} nets D={dev.d} G={dev.g} S={dev.s} "
-                            f"differ from the drawn {nets}")
+                            f"in the CDL but drawn as {sorted(models)} W={round(w, 6)} L={sorted(lengths)} nf={nf}")
+        for _, m, nets in fingers:
+            sd = {nets[k] for k in nets if k.startswith("r")}
+            if nets.get("G") != dev.g or sd != {dev.d, dev.s}:
+                raise CellError(f"{sub.path}:{dev.line}: {dev.name} nets D={dev.d} G={dev.g} S={dev.s} "
+                                f"differ from the drawn {nets}")
     if placed:
         raise CellError(f"{cell.name}: placed devices not in the CDL: {sorted(placed)}")
     missing = [p for p in sub.ports if p not in cell.pins]

@@ -1,65 +1,82 @@
-"""FA_CSINK_X1 generator: placement of cells/FA_CSINK_X1/FA_CSINK_X1.cdl; the grid router
-(Metal1 and GatPoly) wires it.
-
-Left to right, NMOS strips under PMOS strips, gates of one net lined up so that one poly
-column serves both rows:
-  1. AN and CIN inverters: gates A CI
-  2. the restorer's current sink, its gate on the VBN track
-  3. the inverted-sum pass network (NMOS, 6 gates) under the restorer's PMOS pair
-  4. carry mirror and CO inverter: gates X B A CI A B (the mirror adder's Euler path)
-  5. BN inverter and the S output inverter: gates B SI
-This order has the least channel density (7) of all orders and mirrorings of the five groups,
-and the grid router wires it with no room added between them.
-"""
-from vosum import template as T
-from vosum.cell import Cell, nmos_y, pmos_y, sites_for
+# ---------------------------------------------------------------------------------------------
+# FA_CSINK_X1.py: placement plan of the current-sink BBL-PT adder
+# ---------------------------------------------------------------------------------------------
+# Device sizes are read from FA_CSINK_X1.cdl; this file holds only the order of the devices on
+# their strips. The grid router (Metal1, GatPoly, Metal2) wires them.
+from vosum.cdl import read_cdl
+from vosum.cell import ROOT, Cell, CellError, device, nmos_y, pmos_y, sites_for
 from vosum.devices import chain, sd_gap
 from vosum.rules import R
 from vosum.template import snap
 
-WN, WP = 0.2, 0.4          # the reference's widths (CDL)
-WR = 0.15                  # restorer PMOS width (CDL)
-L = 0.13
-GAP = sd_gap(WN, L)        # NMOS dogbone gap; PMOS strips use it too, so gates line up
+NAME = "FA_CSINK_X1"
 PINS = ("A", "B", "CI", "S", "CO")
-SPACE = 1.425              # routing room between device groups: the grid router converges with it (0.57 to 1.14 do not)
+# Room between device groups: with it the grid router converges and leaves every signal pin
+# two Metal2 access columns; smaller rooms that converge leave some pins fewer.
+SPACE = 1.65
 
-# (NMOS items, NMOS region nets, tied, bare), (PMOS items, ...) per segment; None: no PMOS strip
+# Per group: (NMOS strip, PMOS strip), each (items, region nets, tied, bare) or None.
+# items are (instance, gate net) left to right, a device of several fingers as INST.1, INST.2;
+# regions hold one more net than items.
 SEGMENTS = [
-    (([("MN7", L, "A"), ("MN8", L, "CI")], ["AN", "VSS", "CIN"], (1,), (1,)),
-     ([("MP7", L, "A"), ("MP8", L, "CI")], ["AN", "VDD", "CIN"], (1,), (1,))),
-    (([("MN15", L, "VBN")], ["XR", "VSS"], (1,), (1,)), None),
-    (([("MN9", L, "A"), ("MN12", L, "AN"), ("MN13", L, "CIN"), ("MN10", L, "CI"), ("MN11", L, "CIN"),
-       ("MN14", L, "CI")], ["NA", "SI", "NB", "BN", "NA", "CO", "NB"], (), ()),
-     ([("MP9", 0.2, "SI"), ("MP10", 0.3, "XR")], ["XR", "VDD", "SI"], (1,), (1,))),
-    (([("MN6", L, "X"), ("MN1", L, "B"), ("MN2", L, "A"), ("MN3", L, "CI"), ("MN4", L, "A"), ("MN5", L, "B")],
+    # AN and CIN inverters
+    (([("MN7", "A"), ("MN8", "CI")], ["AN", "VSS", "CIN"], (1,), (1,)),
+     ([("MP7", "A"), ("MP8", "CI")], ["AN", "VDD", "CIN"], (1,), (1,))),
+    # restorer sink in two fingers, their gates on the VBN track
+    (([("MN15.1", "VBN"), ("MN15.2", "VBN")], ["VSS", "XR", "VSS"], (0, 2), (0, 2)), None),
+    # inverted-sum pass network under the restorer's PMOS pair
+    (([("MN9", "A"), ("MN12", "AN"), ("MN13", "CIN"), ("MN10", "CI"), ("MN11", "CIN"), ("MN14", "CI")],
+      ["NA", "SI", "NB", "BN", "NA", "CARRY", "NB"], (), ()),
+     ([("MP9", "SI"), ("MP10", "XR")], ["XR", "VDD", "SI"], (1,), (1,))),
+    # BN inverter and the S output inverter in two fingers
+    (([("MN16", "B"), ("MN17.1", "SI"), ("MN17.2", "SI")], ["BN", "VSS", "S", "VSS"], (1, 3), (1, 3)),
+     ([("MP11", "B"), ("MP12.1", "SI"), ("MP12.2", "SI")], ["BN", "VDD", "S", "VDD"], (1, 3), (1, 3))),
+    # private carry inverter for the pass network
+    (([("MN18", "X")], ["CARRY", "VSS"], (1,), (1,)),
+     ([("MP13", "X")], ["CARRY", "VDD"], (1,), (1,))),
+    # carry mirror and CO inverter, along the mirror adder's Euler path
+    (([("MN6", "X"), ("MN1", "B"), ("MN2", "A"), ("MN3", "CI"), ("MN4", "A"), ("MN5", "B")],
       ["CO", "VSS", "N1", "X", "N2", "VSS", "N2"], (1, 5), (1, 2, 5)),
-     ([("MP6", L, "X"), ("MP1", L, "B"), ("MP2", L, "A"), ("MP3", L, "CI"), ("MP4", L, "A"), ("MP5", L, "B")],
+     ([("MP6", "X"), ("MP1", "B"), ("MP2", "A"), ("MP3", "CI"), ("MP4", "A"), ("MP5", "B")],
       ["CO", "VDD", "P1", "X", "P2", "VDD", "P2"], (1, 5), (1, 2, 5))),
-    (([("MN16", L, "B"), ("MN17", L, "SI")], ["BN", "VSS", "S"], (1,), (1,)),
-     ([("MP11", L, "B"), ("MP12", L, "SI")], ["BN", "VDD", "S"], (1,), (1,))),
 ]
 
 
+def strip_size(sizes, items, kind):
+    """The one finger width of a strip's devices, and their lengths, from the CDL."""
+    widths = {sizes[device(inst)][0] for inst, _ in items}
+    if len(widths) != 1:
+        raise CellError(f"{NAME}: the {kind} strip of {[i for i, _ in items]} mixes widths {sorted(widths)}")
+    return widths.pop(), [sizes[device(inst)][1] for inst, _ in items]
+
+
 def build():
-    # widths first: each segment starts Act.b past the wider strip of the one before
+    sub = read_cdl(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
+    sizes = {d.name: (snap(d.w / d.nf), d.l) for d in sub.devices}
+    # one gate-to-contact gap on every strip, so that gates of one net line up across the rows
+    gap = max(sd_gap(w, l) for w, l in sizes.values())
     x = snap(R.Act_b / 2 + 0.005)
     plan = []
     for nseg, pseg in SEGMENTS:
-        wp = WR if pseg and pseg[0][0][0] == "MP9" else WP
-        nw = chain("nmos", WN, [l for _, l, _ in nseg[0]], gap=GAP)[1][-1].channel.x1
-        pw = chain("pmos", wp, [l for _, l, _ in pseg[0]], gap=GAP)[1][-1].channel.x1 if pseg else 0
-        plan.append((x, nseg, pseg, wp))
-        x = snap(x + max(nw, pw) + R.Act_b + SPACE)
-    c = Cell("FA_CSINK_X1", sites_for(x - R.Act_b))
-    wanted = []
-    for x0, nseg, pseg, wp in plan:
-        for kind, seg, w, y in (("nmos", nseg, WN, nmos_y(WN)), ("pmos", pseg, wp, pmos_y(wp))):
+        extent = 0.0
+        strips = []
+        for kind, seg in (("nmos", nseg), ("pmos", pseg)):
             if seg is None:
                 continue
+            w, ls = strip_size(sizes, seg[0], kind)
+            extent = max(extent, chain(kind, w, ls, gap=gap)[1][-1].channel.x1)
+            strips.append((kind, seg, w))
+        plan.append((x, strips))
+        x = snap(x + extent + R.Act_b + SPACE)
+    c = Cell(NAME, sites_for(x - R.Act_b))
+    wanted = []
+    for x0, strips in plan:
+        for kind, seg, w in strips:
             items, nets, tied, bare = seg
-            c.place_chain(kind, w, items, nets, x0, y, tied=tied, bare=bare, gap=GAP)
-            for k, (inst, _, g) in enumerate(items):
+            y = nmos_y(w) if kind == "nmos" else pmos_y(w)
+            chained = [(inst, sizes[device(inst)][1], g) for inst, g in items]
+            c.place_chain(kind, w, chained, nets, x0, y, tied=tied, bare=bare, gap=gap)
+            for k, (inst, g) in enumerate(items):
                 if g not in ("VBN", "VBP"):
                     wanted.append((inst, "G"))
                 for r in (0, 1):

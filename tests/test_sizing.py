@@ -1,0 +1,171 @@
+# ---------------------------------------------------------------------------------------------
+# test_sizing.py: the sizing grid's readers, picks and bound
+# ---------------------------------------------------------------------------------------------
+import re
+import subprocess
+
+import pytest
+
+from vosum import sizing as S
+from vosum.cdl import read_cdl
+from vosum.cell import ROOT
+
+CELL = "FA_CSINK_X1"
+CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
+PLAN = ROOT / "cells" / CELL / "sizing.toml"
+
+EXTRACTED = """* FA_CSINK_X1, extracted by Magic
+.subckt FA_CSINK_X1 A B CI S CO VDD VSS VBN VBP
+X0 nb CI CO VSS sg13_lv_nmos w=0.2u l=0.13u
+Cw0 si xr 1.5e-15
+Cw1 si VSS 2e-15
+Cw2 xr VDD 0.25e-15
+.ends
+"""
+
+
+def runs(slow_mv, typ_mv=1.0, margin_mv=2.0, idd=(1.0, 20.0)):
+    """Figures of one point's three runs, as the swing bench prints them."""
+    out = {}
+    for case, mv in (("typ_1p20V_25C", typ_mv), ("slow_1p08V_125C", slow_mv), ("margin", margin_mv)):
+        figs = {"fa_csink_deficit_mv": mv, "fa_csink_settle_ps": 1500.0, "fa_csink_step_ps": 900.0,
+                "fa_csink_step_v": 0.6}
+        figs.update({f"fa_csink_idd_v{v}_ua": idd[v % 2] for v in range(8)})
+        out[case] = figs
+    return out
+
+
+@pytest.fixture
+def plan():
+    return S.load_plan(PLAN)
+
+
+def test_bound_is_the_locked_row(plan):
+    assert plan.bound_mv == 50.0
+
+
+def test_just_past_the_bound_is_a_miss(plan):
+    assert not S.summary(plan, runs(51.0), "p")["meets"]
+    assert S.summary(plan, runs(50.0), "p")["meets"]
+
+
+@pytest.mark.parametrize("where", ["typ", "margin"])
+def test_a_miss_in_any_run_is_a_miss(plan, where):
+    kw = {"typ_mv": 51.0} if where == "typ" else {"margin_mv": 51.0}
+    assert not S.summary(plan, runs(3.0, **kw), "p")["meets"]
+
+
+@pytest.mark.parametrize("values", [[10.0, 51.0], [51.0, 10.0]])
+def test_worst_is_the_greatest_in_either_order(values):
+    assert S.worst(values) == 51.0
+
+
+@pytest.mark.parametrize("idd", [(1.0, 20.0), (20.0, 1.0)])
+def test_static_current_extremes_in_either_order(plan, idd):
+    row = S.summary(plan, runs(3.0, idd=idd), "p")
+    assert row["slow_1p08V_125C.idd_max_ua"] == 20.0 and row["slow_1p08V_125C.idd_min_ua"] == 1.0
+
+
+def test_wiring_sums_every_capacitor_on_a_net(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(EXTRACTED)
+    caps = S.wiring(path, CELL)
+    # SI: 1.5 (to XR) + 2.0 (to VSS); XR: 1.5 (to SI) + 0.25 (to VDD)
+    assert caps["SI"] == pytest.approx(3.5) and caps["XR"] == pytest.approx(1.75)
+
+
+def test_missing_extraction_names_the_file(tmp_path):
+    with pytest.raises(S.SizingError, match="nothere.spice"):
+        S.wiring(tmp_path / "nothere.spice", CELL)
+
+
+def test_garbled_capacitor_names_the_line(tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(EXTRACTED.replace("2e-15", "2e-15x"))
+    with pytest.raises(S.SizingError, match=r"x.spice:5"):
+        S.wiring(path, CELL)
+
+
+def test_net_without_wiring_fails(plan, tmp_path):
+    path = tmp_path / "x.spice"
+    path.write_text(EXTRACTED)
+    with pytest.raises(S.SizingError, match="no extracted wiring"):
+        S.net_caps(plan, CDL, path)
+
+
+def test_garbled_log_names_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    with pytest.raises(S.SizingError, match="run.log"):
+        S.figures(log, "fa_csink_deficit_mv = 1.2e+0z\n")
+    with pytest.raises(S.SizingError, match="run.log"):
+        S.figures(log, "Error: unknown subckt: x1\n")
+
+
+def test_missing_figure_names_the_run(plan):
+    figs = runs(3.0)
+    del figs["margin"]["fa_csink_settle_ps"]
+    with pytest.raises(S.SizingError, match="p/margin"):
+        S.summary(plan, figs, "p")
+
+
+def test_schematic_resizes_and_loads(plan):
+    text = S.schematic(CDL, CELL, {"MN15": (0.55, 0.2)}, {"SI": 3.25})
+    line = next(s for s in text.splitlines() if s.startswith("XMN15 "))
+    assert "w=0.55u" in line and "l=0.2u" in line
+    assert "Cwire_SI SI 0 3.2500f" in text
+    with pytest.raises(S.SizingError, match="MN99"):
+        S.schematic(CDL, CELL, {"MN99": (0.2, 0.13)}, {})
+
+
+def test_grid_has_every_combination(plan):
+    count = 1
+    for _, _, values in plan.knobs:
+        count *= len(values)
+    pts = S.points(plan)
+    assert len(pts) == count and len({c for c, _ in pts}) == count
+
+
+def test_committed_sizes_are_the_chosen_point(plan):
+    text = (ROOT / "reports" / "sizing.md").read_text()
+    tag = re.search(r"^Point (p\d+) meets", text, re.M).group(1)
+    sizes = dict(S.points(plan))[tuple(int(i) for i in tag[1:])]
+    drawn = {d.name: (d.w, d.l) for d in read_cdl(CDL, CELL).devices}
+    assert {d: drawn[d] for d in sizes} == sizes
+
+
+def test_report_wiring_is_the_layouts(built):
+    # the report's wiring table against a new extraction of the cell as built now
+    built[CELL].write_gds(ROOT / "build" / "gds" / f"{CELL}.gds")
+    r = subprocess.run(["signoff", "extract", "signoff/vosum.toml", CELL], cwd=ROOT,
+                       capture_output=True, text=True, timeout=600)
+    assert r.returncode == 0, r.stdout + r.stderr
+    now = S.wiring(ROOT / "build" / "extracted" / f"{CELL}.spice", CELL)
+    text = (ROOT / "reports" / "sizing.md").read_text()
+    table = dict(re.findall(r"^\| (\w+) \| ([0-9.]+) \|$", text, re.M))
+    assert table, "reports/sizing.md has no wiring table"
+    stale = {n: (float(c), round(now.get(n, 0.0), 2)) for n, c in table.items()
+             if abs(float(c) - now.get(n, 0.0)) > 0.01}
+    assert not stale, f"reports/sizing.md is stale (report, now in fF): {stale}; run make sizing"
+
+
+def test_reuse_reads_an_unchanged_run(tmp_path):
+    (tmp_path / "run.sp").write_text("deck\n")
+    (tmp_path / "run.log").write_text("fa_csink_deficit_mv = 1.5e+00\n")
+    assert S.run_deck(tmp_path, "deck\n", reuse=True) == {"fa_csink_deficit_mv": 1.5}
+
+
+def test_a_failed_run_is_not_reused(tmp_path):
+    # a deck ngspice cannot read fails, and leaves no run.log to be read again
+    with pytest.raises(S.SizingError, match="run.failed.log|ngspice reported an error"):
+        S.run_deck(tmp_path, "broken deck\nx1 a b nosuchcell\n.end\n", reuse=True)
+    assert not (tmp_path / "run.log").exists() or "rror" in (tmp_path / "run.log").read_text()
+
+
+@pytest.mark.parametrize("text,words", [(None, "no sizing plan"), ("cell = [", "sizing.toml"),
+                                        ('cell = "FA_CSINK_X1"\n', "no bench_name")])
+def test_garbled_plan_names_the_file(tmp_path, text, words):
+    path = tmp_path / "sizing.toml"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(S.SizingError, match=words):
+        S.load_plan(path)

@@ -1,0 +1,386 @@
+# ---------------------------------------------------------------------------------------------
+# sizing.py: sizing grid of a restored adder on its schematic
+# ---------------------------------------------------------------------------------------------
+import argparse
+import importlib.util
+import itertools
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from vosum.cdl import read_cdl
+from vosum.cell import ROOT
+from vosum.spice import subckt
+
+SUPPLIES = ("VDD", "VSS")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+LIMITS = ROOT / "signoff" / "vosum.limits.toml"
+RUN_LIMIT_S = 900    # one ngspice run; a run past it has hung
+
+
+class SizingError(Exception):
+    pass
+
+
+# -- inputs ------------------------------------------------------------------------------------
+def wiring(path, cell):
+    """Wiring capacitance in fF of each net of cell's extracted netlist: every capacitor on the
+    net, coupling capacitors counted whole on both of their nets."""
+    path = Path(path)
+    if not path.exists():
+        raise SizingError(f"{path}: no extracted netlist of {cell} (run signoff extract)")
+    total, inside, seen = {}, False, False
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        s = line.strip()
+        low = s.lower()
+        if low.startswith(".subckt") and s.split()[1:2] == [cell]:
+            inside = seen = True
+            continue
+        if not inside:
+            continue
+        if low.startswith(".ends"):
+            break
+        if s[:1] in "Cc":
+            parts = s.split()
+            if len(parts) < 4:
+                raise SizingError(f"{path}:{n}: cannot read the capacitor {s!r}")
+            try:
+                farad = float(parts[3])
+            except ValueError:
+                raise SizingError(f"{path}:{n}: cannot read the capacitance {parts[3]!r}")
+            for net in parts[1:3]:
+                total[net.upper()] = total.get(net.upper(), 0.0) + farad * 1e15
+    if not seen:
+        raise SizingError(f"{path}: no .subckt {cell}")
+    return total
+
+
+@dataclass
+class Plan:
+    cell: str
+    knobs: list                    # [(name, devices, [(w, l) per device] per value)]
+    margin: dict                   # net -> factor on its wiring, for the margin case
+    bound_mv: float                # the locked full-swing bound
+    cell_prefix: str               # the swing bench's name for the cell
+    margin_corner: str = ""        # the corner of the margin case
+    stand_in: dict = field(default_factory=dict)   # net with no extracted wiring -> net it borrows
+
+
+def load_plan(path):
+    path = Path(path)
+    try:
+        raw = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingError(f"{path}: no sizing plan")
+    except tomllib.TOMLDecodeError as e:
+        raise SizingError(f"{path}: {e}")
+    missing = [k for k in ("cell", "bench_name", "spec_row", "margin_corner", "knob") if k not in raw]
+    if missing:
+        raise SizingError(f"{path}: no {', '.join(missing)}")
+    knobs = []
+    for k in raw["knob"]:
+        devices = k["devices"]
+        values = []
+        for v in k["values"]:
+            per = v if isinstance(v[0], list) else [v] * len(devices)
+            if len(per) != len(devices):
+                raise SizingError(f"{path}: knob {k['name']} gives {len(per)} sizes for {len(devices)} devices")
+            values.append([tuple(float(x) for x in wl) for wl in per])
+        knobs.append((k["name"], devices, values))
+    if raw["margin_corner"] not in CORNERS:
+        raise SizingError(f"{path}: margin_corner {raw['margin_corner']!r} is no corner of {LIMITS}")
+    return Plan(raw["cell"], knobs, raw.get("margin", {}), bound(raw["spec_row"]), raw["bench_name"],
+                raw["margin_corner"], raw.get("stand_in", {}))
+
+
+def bound(row, limits=LIMITS):
+    """The max of a row of the locked specification."""
+    spec = tomllib.loads(Path(limits).read_text())
+    for s in spec.get("spec", []):
+        if s["name"] == row:
+            if "max" not in s:
+                raise SizingError(f"{limits}: row {row} has no max")
+            return float(s["max"])
+    raise SizingError(f"{limits}: no row {row}")
+
+
+def points(plan):
+    """Every combination of the knobs' values, as {device: (w, l)}, in a fixed order."""
+    out = []
+    for combo in itertools.product(*[range(len(v)) for _, _, v in plan.knobs]):
+        sizes = {}
+        for (name, devices, values), i in zip(plan.knobs, combo):
+            sizes.update(zip(devices, values[i]))
+        out.append((combo, sizes))
+    return out
+
+
+def corners(limits=LIMITS):
+    """The locked specification's corners: name -> (process, VDD, temperature)."""
+    spec = tomllib.loads(Path(limits).read_text())
+    return {c["name"]: (c["process"], c["vdd"], c["temp"]) for c in spec["corner"]}
+
+
+CORNERS = corners()
+
+
+# -- decks -------------------------------------------------------------------------------------
+def schematic(cdl, cell, sizes, caps):
+    """cell's subcircuit with devices resized and each net's wiring as a capacitor to ground."""
+    text = subckt(cdl, cell)
+    known = {d.name for d in read_cdl(cdl, cell).devices}
+    stray = sorted(set(sizes) - known)
+    if stray:
+        raise SizingError(f"{cdl}: the sizing plan names devices that {cell} does not have: {stray}")
+    out = []
+    for line in text.splitlines():
+        name = line.split()[0][1:] if line[:1] in "Xx" else None
+        if name in sizes:
+            w, l = sizes[name]
+            line = re.sub(r"\bw=\S+", f"w={w:g}u", line)
+            line = re.sub(r"\bl=\S+", f"l={l:g}u", line)
+        if line.lower().startswith(".ends"):
+            out += [f"Cwire_{net} {net} 0 {c:.4f}f" for net, c in sorted(caps.items())]
+        out.append(line)
+    return "\n".join(out)
+
+
+def net_caps(plan, cdl, extracted, scale=None):
+    """Wiring of every signal net of the schematic, from the extraction; a net the extraction
+    lacks borrows the wiring of its stand-in, or fails."""
+    have = wiring(extracted, plan.cell)
+    sub = read_cdl(cdl, plan.cell)
+    nets = sorted({n for d in sub.devices for n in (d.d, d.g, d.s)} - set(SUPPLIES))
+    caps = {}
+    for net in nets:
+        key = net if net in have else plan.stand_in.get(net)
+        if key not in have:
+            raise SizingError(f"{extracted}: net {net} of {plan.cell} has no extracted wiring and no stand-in")
+        caps[net] = have[key] * (scale or {}).get(net, 1.0)
+    return caps
+
+
+def swing_bench():
+    spec = importlib.util.spec_from_file_location("vosum_swing_bench", ROOT / "benches" / "swing.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def deck(plan, corner, body):
+    """The swing bench at one corner for the resized cell: BIAS's schematic beside it."""
+    proc, vdd, temp = CORNERS[corner]
+    bench = swing_bench().deck([(plan.cell_prefix, plan.cell)]).splitlines()
+    head = [bench[0], f".lib cornerMOSlv.lib mos_{proc}", f".temp {temp}", f".param vdd={vdd}",
+            subckt(ROOT / "cells" / "BIAS" / "BIAS.cdl", "BIAS"), body]
+    return "\n".join(head + bench[1:]) + "\n"
+
+
+def figures(log, text):
+    """Every 'name = number' line of an ngspice log; an ngspice error fails, naming the log."""
+    if re.search(r"^\s*Error\b|simulation\(s\) aborted|measure .* failed", text, re.M | re.I):
+        raise SizingError(f"{log}: ngspice reported an error")
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if m:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError:
+                raise SizingError(f"{log}: cannot read the figure line {line.strip()!r}")
+    return out
+
+
+def run_deck(folder, text, reuse=False):
+    """One ngspice run in its own folder, one thread; returns its figures. With reuse, a folder
+    that holds this very deck and its log is read again instead of run."""
+    folder = Path(folder)
+    deck_file, log = folder / "run.sp", folder / "run.log"
+    if reuse and deck_file.exists() and log.exists() and deck_file.read_text() == text:
+        return figures(log, log.read_text())
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    log.unlink(missing_ok=True)
+    deck_file.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                           timeout=RUN_LIMIT_S, env=env)
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"{folder / 'run.sp'}: ngspice did not finish")
+    log.write_text(r.stdout + r.stderr)
+    if r.returncode != 0:
+        failed = folder / "run.failed.log"
+        os.replace(log, failed)
+        raise SizingError(f"{failed}: ngspice exited with {r.returncode}")
+    return figures(log, r.stdout + r.stderr)
+
+
+# -- figures of a point ------------------------------------------------------------------------
+def worst(values):
+    """The greatest of values; an empty list has no worst."""
+    values = list(values)
+    if not values:
+        raise SizingError("no value to take the worst of")
+    return max(values)
+
+
+def need(figs, name, where):
+    if name not in figs:
+        raise SizingError(f"{where}: no line '{name} = number'")
+    return figs[name]
+
+
+def summary(plan, runs, where):
+    """A point's row from its runs {case: figures}: cases are corner names and 'margin'."""
+    p = plan.cell_prefix
+    row = {}
+    for case, figs in runs.items():
+        for fig in ("deficit_mv", "settle_ps", "step_ps", "step_v"):
+            row[f"{case}.{fig}"] = need(figs, f"fa_{p}_{fig}", f"{where}/{case}")
+        idd = [need(figs, f"fa_{p}_idd_v{v}_ua", f"{where}/{case}") for v in range(8)]
+        row[f"{case}.idd_max_ua"] = worst(idd)
+        row[f"{case}.idd_min_ua"] = -worst(-i for i in idd)
+    row["worst_mv"] = worst(row[f"{c}.deficit_mv"] for c in runs)
+    row["meets"] = row["worst_mv"] <= plan.bound_mv
+    return row
+
+
+# -- the grid ----------------------------------------------------------------------------------
+def jobs(plan, cdl, extracted):
+    caps = net_caps(plan, cdl, extracted)
+    margin = net_caps(plan, cdl, extracted, plan.margin)
+    out = []
+    for combo, sizes in points(plan):
+        tag = "p" + "".join(str(i) for i in combo)
+        for corner in CORNERS:
+            out.append((tag, corner, deck(plan, corner, schematic(cdl, plan.cell, sizes, caps))))
+        out.append((tag, "margin", deck(plan, plan.margin_corner, schematic(cdl, plan.cell, sizes, margin))))
+    return out, caps
+
+
+def run_grid(plan, cdl, extracted, folder, workers, reuse=False):
+    todo, caps = jobs(plan, cdl, extracted)
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {(tag, case): pool.submit(run_deck, folder / tag / case, text, reuse)
+                   for tag, case, text in todo}
+        results = {k: f.result() for k, f in futures.items()}
+    rows = []
+    for combo, sizes in points(plan):
+        tag = "p" + "".join(str(i) for i in combo)
+        runs = {case: results[(tag, case)] for case in list(CORNERS) + ["margin"]}
+        rows.append((tag, sizes, summary(plan, runs, folder / tag)))
+    return rows, caps
+
+
+def choose(rows, plan):
+    """Of the points that meet the bound in every run, the one that settles soonest in the
+    margin case (the most time left of the 2 ns), then the least static current at typ."""
+    ok = [r for r in rows if r[2]["meets"]]
+    if not ok:
+        return None
+    return min(ok, key=lambda r: (r[2]["margin.settle_ps"], r[2]["typ_1p20V_25C.idd_max_ua"], r[0]))
+
+
+# -- report ------------------------------------------------------------------------------------
+def report(plan, rows, caps, chosen, run_name, extracted):
+    knob_names = [k[0] for k in plan.knobs]
+    size = lambda sizes, devices: "/".join(f"{sizes[d][0]:g}" for d in devices) + \
+        ("" if all(sizes[d][1] == 0.13 for d in devices) else " L " + "/".join(f"{sizes[d][1]:g}" for d in devices))
+    lines = [f"# Sizing of {plan.cell}", "",
+             f"Generated by `{run_name}` (vosum/sizing.py); do not edit.", "",
+             "## 1. Method", "",
+             f"Each point of the grid below is {plan.cell}'s schematic with its devices resized and "
+             f"each signal net loaded by the wiring capacitance that `signoff extract` found on it in "
+             f"`{extracted}` (coupling capacitance counted whole, to ground). The swing bench "
+             f"(benches/swing.py) runs at both corners of the specification, and once more at "
+             f"{plan.margin_corner} with the wiring of " + ", ".join(f"{n} times {f:g}" for n, f in sorted(plan.margin.items())) +
+             " (the margin case). A point meets the bound when S and CO are within "
+             f"{plan.bound_mv:g} mV of their rail 2 ns after each of the 56 input changes in all three runs.", ""]
+    if plan.stand_in:
+        lines += ["The extraction lacks these nets, which borrow the wiring of another net.", "",
+                  "| net | wiring taken from |", "|---|---|"]
+        lines += [f"| {n} | {s} |" for n, s in sorted(plan.stand_in.items())]
+        lines.append("")
+    lines += ["The wiring capacitance used on each net is listed in the next table.", "",
+              "| net | wiring (fF) |", "|---|---|"]
+    lines += [f"| {n} | {c:.2f} |" for n, c in sorted(caps.items())]
+    lines += ["", "## 2. Knobs", "", "The grid is every combination of the values below; widths and "
+              "lengths are in um, one per device in the order given (L 0.13 unless stated).", "",
+              "| knob | devices | values |", "|---|---|---|"]
+    for name, devices, values in plan.knobs:
+        vals = "; ".join(size(dict(zip(devices, v)), devices) for v in values)
+        lines.append(f"| {name} | {' '.join(devices)} | {vals} |")
+    lines += ["", "## 3. Results", "",
+              "Deficit is the worst distance of S and CO from their rail 2 ns after a change (mV); "
+              "settle is the latest time after a change at which S or CO is still 50 mV off its rail (ps); "
+              "the step is SI's longest stay between 25 % of VDD and VDD - 50 mV (ps); IDD is the largest "
+              "static current from VDD over the 8 input vectors (uA).", "",
+              "| point | " + " | ".join(knob_names) +
+              " | deficit typ | deficit slow | deficit margin | settle slow | settle margin | step slow | IDD typ | IDD slow | meets |",
+              "|---|" + "---|" * len(knob_names) + "---|---|---|---|---|---|---|---|---|"]
+    for tag, sizes, row in rows:
+        cells = [size(sizes, devices) for _, devices, _ in plan.knobs]
+        lines.append(f"| {tag} | " + " | ".join(cells) +
+                     f" | {row['typ_1p20V_25C.deficit_mv']:.1f} | {row['slow_1p08V_125C.deficit_mv']:.1f} | "
+                     f"{row['margin.deficit_mv']:.1f} | {row['slow_1p08V_125C.settle_ps']:.0f} | "
+                     f"{row['margin.settle_ps']:.0f} | {row['slow_1p08V_125C.step_ps']:.0f} | "
+                     f"{row['typ_1p20V_25C.idd_max_ua']:.2f} | {row['slow_1p08V_125C.idd_max_ua']:.2f} | "
+                     f"{'yes' if row['meets'] else 'no'} |")
+    lines += ["", "## 4. Chosen point", ""]
+    if chosen is None:
+        lines.append("No point meets the bound in all three runs.")
+    else:
+        tag, sizes, row = chosen
+        lines += [f"Point {tag} meets the bound in all three runs and settles soonest in the margin "
+                  f"case; the next table gives its figures.", "",
+                  "| figure | typ 1.20 V 25 C | slow 1.08 V 125 C | slow, margin wiring |", "|---|---|---|---|"]
+        for fig, label, fmt in (("deficit_mv", "worst distance from the rail 2 ns after a change (mV)", ".1f"),
+                                ("settle_ps", "latest settle to 50 mV (ps)", ".0f"),
+                                ("step_ps", "SI step duration (ps)", ".0f"),
+                                ("step_v", "SI step height (V)", ".3f"),
+                                ("idd_max_ua", "largest static current (uA)", ".2f"),
+                                ("idd_min_ua", "least static current (uA)", ".3f")):
+            lines.append(f"| {label} | " + " | ".join(
+                format(row[f"{c}.{fig}"], fmt) for c in ("typ_1p20V_25C", "slow_1p08V_125C", "margin")) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python -m vosum.sizing",
+                                 description="Run a cell's sizing grid and write its report.")
+    ap.add_argument("cell")
+    ap.add_argument("--extracted", help="extracted netlist (default build/extracted/CELL.spice)")
+    ap.add_argument("--plan", help="sizing plan (default cells/CELL/sizing.toml)")
+    ap.add_argument("--out", help="report (default reports/sizing_CELL.md)")
+    ap.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    ap.add_argument("--run-name", default="make sizing")
+    ap.add_argument("--reuse", action="store_true",
+                    help="read the log of a run whose deck is unchanged in build/sizing instead of running it")
+    a = ap.parse_args(argv)
+    cell = a.cell
+    plan = load_plan(a.plan or ROOT / "cells" / cell / "sizing.toml")
+    extracted = Path(a.extracted or ROOT / "build" / "extracted" / f"{cell}.spice")
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    rows, caps = run_grid(plan, cdl, extracted, ROOT / "build" / "sizing" / cell, a.workers, a.reuse)
+    chosen = choose(rows, plan)
+    shown = extracted.relative_to(ROOT) if extracted.is_relative_to(ROOT) else extracted
+    text = report(plan, rows, caps, chosen, a.run_name, shown)
+    out = Path(a.out or ROOT / "reports" / f"sizing_{cell}.md")
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+    print(f"{cell}: {sum(r[2]['meets'] for r in rows)} of {len(rows)} points meet; chosen: "
+          f"{chosen[0] if chosen else 'none'}; report {out}")
+    return 0 if chosen else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,6 +17,11 @@ Magic, Netgen, KLayout):
 
 `.ci/run` installs the Debian packages it needs and runs the same two commands.
 
+`make sizing` runs the sizing grid of FA_CSINK_X1 on the wiring that `signoff extract` finds in
+its layout and writes `reports/sizing.md`; it takes about 15 minutes on 8 cores and is not part
+of CI, whose tests check that the committed sizes are the report's chosen point and that the
+report's wiring is the layout's.
+
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`): it runs the kit's DRC, Magic/Netgen
@@ -29,10 +34,11 @@ specification, kept equal to the shared lock (`signoff lock`).
 
 | folder | what |
 |---|---|
-| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), LEF writer |
-| `cells/NAME/` | `NAME.cdl` (schematic, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated) |
+| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), sizing grid (`sizing.py`), LEF writer |
+| `cells/NAME/` | `NAME.cdl` (schematic, the source of truth, sizes included), `NAME.py` (placement and wiring), `NAME.lef` (generated), `sizing.toml` (the sizing grid, where the cell has one) |
 | `lef/` | `vosum_site.lef` (generated) |
-| `benches/` | ngspice decks that signoff runs on extracted netlists (`swing.sp` is written by `swing.py`) |
+| `benches/` | ngspice decks that signoff runs on extracted netlists (`swing.sp` is written by `swing.py`; `coload.sp` measures S against the load of CO) |
+| `doc/` | `design_review.rst`: every review finding, its fix and the test or run that covers it |
 | `signoff/` | `vosum.toml`, the locked `vosum.limits.toml`, `pending` |
 | `tests/` | pytest; `tests/cases/` holds channel-routing cases (`python -m vosum.cases report` writes `reports/router.md`) |
 | `reports/` | short reports; every figure names the run that made it |
@@ -44,7 +50,7 @@ specification, kept equal to the shared lock (`signoff lock`).
 | BIAS | VBN VBP VDD VSS | 4 | 4.80 x 5.04 | drawn; drc, lvs, pex, lef, abutment, original pass |
 | TAP | VDD VSS VBN VBP | 0 | 0.96 x 5.04 | drawn; as BIAS |
 | FILL | VDD VSS VBN VBP | 0 | 0.48 x 5.04 | drawn; as BIAS |
-| FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 29 | 19.68 x 5.04 | drawn; drc, lvs, pex, lef, abutment, original, logic pass; full swing met at typ, not at slow (reports/fa_csink.md) |
+| FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 20.16 x 5.04 | drawn; drc, lvs, pex, lef, abutment, original, logic pass; full swing met at typ and slow after extraction, sized by the sizing grid (reports/fa_csink.md, reports/sizing.md) |
 
 ## CI steps
 

@@ -42,6 +42,6 @@ Router Metal2 is an OBS that costs the block router a track; straps are pins.
 | cell | router Metal2 (um) | all Metal2 (um) |
 |---|---|---|
 | BIAS | 0.00 | 10.08 |
-| FA_CSINK_X1 | 18.86 | 18.86 |
+| FA_CSINK_X1 | 18.60 | 18.60 |
 | FILL | 0.00 | 0.00 |
 | TAP | 0.00 | 0.00 |
