@@ -67,7 +67,7 @@ class Plan:
     margin: dict                   # net -> factor on its wiring, for the margin case
     bound_mv: float                # the locked full-swing bound
     cell_prefix: str               # the swing bench's name for the cell
-    margin_corner: str = ""        # the corner of the margin case
+    margin_corner: str             # the corner of the margin case
     stand_in: dict = field(default_factory=dict)   # net with no extracted wiring -> net it borrows
 
 
@@ -245,6 +245,7 @@ def summary(plan, runs, where):
         for fig in ("deficit_mv", "settle_ps", "step_ps", "step_v"):
             row[f"{case}.{fig}"] = need(figs, f"fa_{p}_{fig}", f"{where}/{case}")
         idd = [need(figs, f"fa_{p}_idd_v{v}_ua", f"{where}/{case}") for v in range(8)]
+        row.update({f"{case}.idd_v{v}_ua": i for v, i in enumerate(idd)})
         row[f"{case}.idd_max_ua"] = worst(idd)
         row[f"{case}.idd_min_ua"] = -worst(-i for i in idd)
     row["worst_mv"] = worst(row[f"{c}.deficit_mv"] for c in runs)
@@ -350,6 +351,12 @@ def report(plan, rows, caps, chosen, run_name, extracted):
                                 ("idd_min_ua", "least static current (uA)", ".3f")):
             lines.append(f"| {label} | " + " | ".join(
                 format(row[f"{c}.{fig}"], fmt) for c in ("typ_1p20V_25C", "slow_1p08V_125C", "margin")) + " |")
+        lines += ["", "Its static current from VDD in each input vector, read at the end of the vector's last "
+                  "stay in the swing bench, is given in the next table (uA).", "",
+                  "| A B CI | typ 1.20 V 25 C | slow 1.08 V 125 C | slow, margin wiring |", "|---|---|---|---|"]
+        for v in range(8):
+            lines.append(f"| {v >> 2 & 1} {v >> 1 & 1} {v & 1} | " + " | ".join(
+                f"{row[f'{c}.idd_v{v}_ua']:.3f}" for c in ("typ_1p20V_25C", "slow_1p08V_125C", "margin")) + " |")
     return "\n".join(lines) + "\n"
 
 

@@ -54,17 +54,18 @@ specification, kept equal to the shared lock (`signoff lock`).
 
 ## CI steps
 
-Measured on this session's machine (8 cores), pinned to 2 cores with `taskset -c 0,1`, in a
-clean clone with an empty HOME; `.ci/run` on all 8 cores took 190 s in all. The Debian
-packages were already installed here; on a new machine `apt-get update` and the install add
+Measured on an 8-core machine pinned to 2 cores with `taskset -c 0,1`, in a clean clone with an
+empty HOME, on the commit that resized FA_CSINK_X1: `.ci/run` took 540 s in all. The Debian
+packages were already installed there; on a new machine `apt-get update` and the install add
 their download time.
 
 | step | budget (2 cores) | measured (2 cores) |
 |---|---|---|
-| apt and pip installs, then every cell's GDS and LEF (`make`) | 4 min + 2 min | 49 s |
-| pytest, with the kit's DRC of the primitives and router cases and its LVS of BIAS | 8 min | 91 s |
-| signoff run vosum.toml, planted faults included | 25 min | 107 s |
+| apt and pip installs, then every cell's GDS and LEF (`make`) | 4 min + 2 min | 75 s |
+| pytest, with the kit's DRC of the primitives and router cases, its LVS of BIAS, and the schematic benches of FA_CSINK_X1 | 8 min | 220 s |
+| signoff run vosum.toml, planted faults included | 25 min | about 240 s |
 | pending print | 1 min | under 1 s |
 
-FA_CSINK_X1's build takes about 35 s of these (the grid router's negotiation); `make` builds
-each cell once and rebuilds only when a source changes.
+FA_CSINK_X1's build takes about 60 s of the `make` step (the grid router's negotiation), and
+pytest builds it once more; `make` builds each cell once and rebuilds only when a source
+changes.

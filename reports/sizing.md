@@ -110,3 +110,16 @@ Point p120010 meets the bound in all three runs and settles soonest in the margi
 | SI step height (V) | 0.815 | 0.742 | 0.732 |
 | largest static current (uA) | 20.19 | 11.80 | 11.92 |
 | least static current (uA) | 0.023 | 0.030 | 0.030 |
+
+Its static current from VDD in each input vector, read at the end of the vector's last stay in the swing bench, is given in the next table (uA).
+
+| A B CI | typ 1.20 V 25 C | slow 1.08 V 125 C | slow, margin wiring |
+|---|---|---|---|
+| 0 0 0 | 0.029 | 0.038 | 0.049 |
+| 0 0 1 | 20.186 | 11.802 | 11.919 |
+| 0 1 0 | 20.153 | 11.756 | 11.804 |
+| 0 1 1 | 0.023 | 0.030 | 0.030 |
+| 1 0 0 | 20.179 | 11.794 | 11.915 |
+| 1 0 1 | 0.046 | 0.056 | 0.057 |
+| 1 1 0 | 0.027 | 0.036 | 0.049 |
+| 1 1 1 | 20.177 | 11.785 | 11.832 |
