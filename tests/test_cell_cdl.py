@@ -45,3 +45,11 @@ def test_two_fingers_make_the_device(sub):
 def test_fingers_that_differ_fail(sub, fingers, width, gates, words):
     with pytest.raises(CellError, match=words):
         check_against_cdl(drawn(fingers, width, gates), sub)
+
+
+def test_a_finger_of_another_length_fails(sub):
+    cell = drawn(["MN1.1", "MN1.2"])
+    inst, m, nets = cell.devices[1]
+    m.l = 0.15
+    with pytest.raises(CellError, match="L="):
+        check_against_cdl(cell, sub)

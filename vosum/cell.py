@@ -107,9 +107,10 @@ class Cell:
 
     def place_chain(self, kind, w, items, regions, x, y, tied=(), bare=(), gap=0.0):
         """Devices in series on one strip: items [(instance, L, gate net)], regions the nets of
-        the len(items) + 1 regions left to right. An instance INST.k is finger k of INST. Regions in tied reach their tie strip through
-        Activ; regions in bare get no contact. A gate on VBN (nmos) or VBP (pmos) is contacted
-        on its bias track. Returns the placed devices."""
+        the len(items) + 1 regions left to right; an instance INST.k is finger k of INST.
+        Regions in tied reach their tie strip through Activ; regions in bare get no contact. A
+        gate on VBN (nmos) or VBP (pmos) is contacted on its bias track. Returns the placed
+        devices."""
         if len(regions) != len(items) + 1:
             raise CellError(f"{self.name}: {len(items)} gates need {len(items) + 1} region nets")
         d, devs = chain(kind, w, [l for _, l, _ in items], bare=bare, gap=gap)
@@ -417,7 +418,8 @@ def check_against_cdl(cell, sub):
         lengths = {m.l for _, m, _ in fingers}
         w = sum(m.w * m.nf for _, m, _ in fingers)
         nf = sum(m.nf for _, m, _ in fingers)
-        if models != {dev.model} or abs(w - dev.w) > 1e-6 or lengths != {dev.l} or nf != dev.nf:
+        if models != {dev.model} or abs(w - dev.w) > 1e-6 or nf != dev.nf or \
+                any(abs(l - dev.l) > 1e-6 for l in lengths):
             raise CellError(f"{sub.path}:{dev.line}: {dev.name} is {dev.model} W={dev.w} L={dev.l} nf={dev.nf} "
                             f"in the CDL but drawn as {sorted(models)} W={round(w, 6)} L={sorted(lengths)} nf={nf}")
         for _, m, nets in fingers:
