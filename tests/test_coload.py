@@ -18,11 +18,7 @@ BOUND_PCT = S.bound("csink_s_co_load", ROOT / "signoff" / "vosum.toml")
 
 
 def deck(cell_text):
-    proc, vdd, temp = S.CORNERS[CORNER]
-    body = (ROOT / "benches" / "coload.sp").read_text().splitlines()
-    head = [body[0], f".lib cornerMOSlv.lib mos_{proc}", f".temp {temp}", f".param vdd={vdd}",
-            subckt(ROOT / "cells" / "BIAS" / "BIAS.cdl", "BIAS"), cell_text]
-    return "\n".join(head + body[1:]) + "\n"
+    return S.with_models(CORNER, (ROOT / "benches" / "coload.sp").read_text(), [cell_text])
 
 
 def shared_carry(text):
