@@ -1,11 +1,13 @@
-# vosum: `make` builds the views from committed sources; `make test` runs every check.
+# ---------------------------------------------------------------------------------------------
+# Makefile: cell views, tests and sign-off of vosum
+# ---------------------------------------------------------------------------------------------
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1
 
-.PHONY: all venv gds views reports sizing test pytest signoff pending clean
+.PHONY: all venv gds reports sizing test pytest signoff pending clean
 
 SOURCES := $(wildcard vosum/*.py vosum/views/*.py cells/*/*.py cells/*/*.cdl)
 
@@ -24,8 +26,6 @@ build/.cells: $(SOURCES) .venv/done
 	touch $@
 
 gds: venv build/.cells
-
-views: venv build/.cells
 
 reports: venv
 	$(PY) -m vosum.cases report

@@ -1,7 +1,7 @@
 coload: CI to S delay of FA_CSINK_X1 with 2 fF and with 300 fF on CO
-* -------------------------------------------------------------------------------------------
+* ---------------------------------------------------------------------------------------------
 * coload.sp: does S wait on the load of the CO pin
-* -------------------------------------------------------------------------------------------
+* ---------------------------------------------------------------------------------------------
 * A = 1 and B = 0, so that each CI edge switches both S (= NOT CI) and CO (= CI). Two copies of
 * the cell differ only in the load on CO; S carries 20 fF on both. Delays are 50 % to 50 %.
 * csink_s_co_load_pct is the larger change of the CI to S delay, over both edges, in % of the

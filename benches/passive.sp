@@ -1,6 +1,9 @@
 passive: leakage between the four nets of the cells with no device (TAP, FILL)
-* Each net of each cell has its own source, at the levels it has in a row; any path between
-* two nets shows as current. Prints the largest current magnitude of each cell's sources in nA.
+* ---------------------------------------------------------------------------------------------
+* passive.sp: leakage between the nets of TAP and FILL
+* ---------------------------------------------------------------------------------------------
+* Each net of each cell has its own source at its level in a row, so any path between two nets
+* shows as current in its sources.
 xtap VDD1 VSS1 VBN1 VBP1 TAP
 xfill VDD2 VSS2 VBN2 VBP2 FILL
 vdd1 VDD1 0 {vdd}

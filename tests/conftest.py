@@ -1,4 +1,6 @@
-"""Shared fixtures: the package on sys.path, and the committed cells built once per session."""
+# ---------------------------------------------------------------------------------------------
+# conftest.py: the package on the path, cells built once
+# ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -16,7 +18,31 @@ def root():
 
 
 @pytest.fixture(scope="session")
-def built():
-    """BIAS, TAP and FILL from their generators, checked against their CDL by vosum.cell.build."""
+def off_grid():
+    """Rectangles each cell asked for off the drawing grid, before Rect.of snapped them."""
+    return {}
+
+
+@pytest.fixture(scope="session")
+def built(off_grid):
+    """Every cell of CELLS from its generator, checked against its CDL by vosum.cell.build."""
+    from vosum import drawing
     from vosum.cell import build
-    return {name: build(name) for name in CELLS}
+    from vosum.template import snap
+
+    plain = drawing.Rect.of
+    current = []
+
+    def recording(x0, y0, x1, y1):
+        if any(abs(snap(v) - v) > 1e-6 for v in (x0, y0, x1, y1)):
+            off_grid[current[-1]].append((x0, y0, x1, y1))
+        return plain(x0, y0, x1, y1)
+
+    cells = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(drawing.Rect, "of", staticmethod(recording))
+        for name in CELLS:
+            current.append(name)
+            off_grid[name] = []
+            cells[name] = build(name)
+    return cells

@@ -1,4 +1,6 @@
-"""The kit's KLayout DRC deck for tests: its command line, and its report read strictly."""
+# ---------------------------------------------------------------------------------------------
+# kitdrc.py: the kit's KLayout DRC deck, its report read strictly
+# ---------------------------------------------------------------------------------------------
 import os
 import re
 import xml.etree.ElementTree as ET

@@ -1,5 +1,7 @@
-"""Every routed channel case (tests/cases/*.json, as vosum.cases.run draws it) and BIAS, 8 um
-apart in one top cell, through the kit's DRC deck in one run."""
+# ---------------------------------------------------------------------------------------------
+# test_cases_drc.py: routed channel cases through the kit's DRC deck
+# ---------------------------------------------------------------------------------------------
+# Every case and BIAS, 8 um apart in one top cell, in one run of the deck.
 import ast
 import math
 import re

@@ -1,4 +1,6 @@
-"""Reading a .SUBCKT from CDL: the committed BIAS, and garbled copies of it."""
+# ---------------------------------------------------------------------------------------------
+# test_cdl.py: CDL reader on BIAS and on garbled copies
+# ---------------------------------------------------------------------------------------------
 import re
 
 import pytest

@@ -1,4 +1,6 @@
-"""vosum.connectivity on small drawn cases: clean, open, short, and garbled input."""
+# ---------------------------------------------------------------------------------------------
+# test_connectivity.py: opens, shorts and garbled input of small drawings
+# ---------------------------------------------------------------------------------------------
 import pytest
 
 from vosum.connectivity import ConnectivityError, check

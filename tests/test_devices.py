@@ -1,4 +1,6 @@
-"""Device primitives: size limits, drawn geometry, and the kit's DRC deck on each one."""
+# ---------------------------------------------------------------------------------------------
+# test_devices.py: device primitives: limits, geometry, kit DRC
+# ---------------------------------------------------------------------------------------------
 import math
 import subprocess
 

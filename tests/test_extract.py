@@ -1,5 +1,7 @@
-"""Devices are extracted with W, L and fingers as drawn, dogbones included (architecture
-section 5): by signoff's extraction (Magic) and by the kit's KLayout LVS deck."""
+# ---------------------------------------------------------------------------------------------
+# test_extract.py: extracted W, L and fingers equal the drawn ones
+# ---------------------------------------------------------------------------------------------
+# By signoff's extraction (Magic) and by the kit's KLayout LVS deck, dogbones included.
 import os
 import re
 import subprocess

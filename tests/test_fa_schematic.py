@@ -1,5 +1,8 @@
-"""FA_CSINK_X1 on its schematic: device count, and the truth table in ngspice at both corners
-of the locked specification, with VBN and VBP from a BIAS schematic powered by a copy of VDD."""
+# ---------------------------------------------------------------------------------------------
+# test_fa_schematic.py: FA_CSINK_X1 truth table on its schematic
+# ---------------------------------------------------------------------------------------------
+# At both corners of the locked specification, with VBN and VBP from a BIAS schematic powered
+# by a copy of VDD.
 import os
 import re
 import subprocess

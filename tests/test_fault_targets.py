@@ -1,9 +1,12 @@
-"""The planted layout faults aim at joints that are the only path of their net in the clean
-build (design review L4): each joint exists, and taking it out opens the net."""
+# ---------------------------------------------------------------------------------------------
+# test_fault_targets.py: planted layout faults hit their net's only path
+# ---------------------------------------------------------------------------------------------
+# Each joint a fault removes exists in the clean build, and taking it out opens its net.
 import pytest
 
 from vosum.connectivity import check_cell
 from vosum.gridroute import POLY, contacts_to
+from vosum.router import RouteError
 
 
 def gate_node(cell, inst):
@@ -49,5 +52,5 @@ def test_bn_metal2_is_its_only_path(built):
 
 def test_contacts_to_refuses_a_node_off_the_net(built):
     fa = built["FA_CSINK_X1"]
-    with pytest.raises(Exception, match="no poly node"):
+    with pytest.raises(RouteError, match="no poly node"):
         contacts_to(fa.channel, "XR", gate_node(fa, "MP9"))

@@ -1,19 +1,15 @@
-"""Flip stack (DR-O1): two rows of row cells sharing a rail, N over FS and FS over N, at every
-relative site offset, keep VDD, VSS, VBN and VBP apart; stacked BIAS cells join both rows'
-bias tracks through their Metal2 straps (DR-O2)."""
+# ---------------------------------------------------------------------------------------------
+# test_flip.py: stacked rows keep frame nets apart
+# ---------------------------------------------------------------------------------------------
+# Two rows sharing a rail, N over FS and FS over N, at every relative site offset, keep VDD,
+# VSS, VBN and VBP apart; stacked BIAS cells join both rows' bias tracks through their Metal2
+# straps, which run edge to edge.
 import pytest
+from conftest import CELLS
 
 from vosum import template as T
-from vosum.cell import build
 from vosum.connectivity import check
 from vosum.drawing import Drawing
-
-CELLS = ("BIAS", "TAP", "FILL")
-
-
-@pytest.fixture(scope="module")
-def cells():
-    return {n: build(n) for n in CELLS}
 
 
 def stack(lower, upper, offset_sites, lower_flipped):
@@ -39,15 +35,15 @@ def cases():
 def strap_offset(bias):
     """Sites between BIAS's VBN and VBP straps: one BIAS over another shifted by this many
     sites puts a VBP strap on a VBN strap, and the edge-to-edge straps short the two nets.
-    The block flow must place the BIAS cells of all rows in one column (DR-O2)."""
+    The block flow must place the BIAS cells of all rows in one column."""
     xs = {net: [r for lay, r in bias.pins[net] if lay == "Metal2"][0].cx for net in ("VBN", "VBP")}
     return round((xs["VBP"] - xs["VBN"]) / T.SITE_W)
 
 
 @pytest.mark.parametrize("a,b,flipped", list(cases()))
-def test_no_short_at_any_offset(cells, a, b, flipped):
-    lo, up = cells[a], cells[b]
-    bad = strap_offset(cells["BIAS"])
+def test_no_short_at_any_offset(built, a, b, flipped):
+    lo, up = built[a], built[b]
+    bad = strap_offset(built["BIAS"])
     for k in range(-(up.sites - 1), lo.sites):
         if a == b == "BIAS" and abs(k) == bad:
             continue   # the one placement the flow forbids; test_bias_column_rule covers it
@@ -56,32 +52,32 @@ def test_no_short_at_any_offset(cells, a, b, flipped):
 
 
 @pytest.mark.parametrize("flipped", (False, True))
-def test_bias_column_rule(cells, flipped):
+def test_bias_column_rule(built, flipped):
     # BIAS over BIAS shifted by the strap spacing shorts VBN to VBP, in either direction
-    bad = strap_offset(cells["BIAS"])
+    bad = strap_offset(built["BIAS"])
     for k in (bad, -bad):
-        _, shorts = check(stack(cells["BIAS"], cells["BIAS"], k, flipped))
+        _, shorts = check(stack(built["BIAS"], built["BIAS"], k, flipped))
         assert ("VBN", "VBP") in shorts
 
 
 @pytest.mark.parametrize("flipped", (False, True))
-def test_stacked_bias_joins_rows(cells, flipped):
+def test_stacked_bias_joins_rows(built, flipped):
     # one column of BIAS: both rows' VBN and VBP are one piece each; the shared rail is one
     # piece, and only the two outer rails (joined by the block's power grid) are apart
-    opens, shorts = check(stack(cells["BIAS"], cells["BIAS"], 0, flipped))
+    opens, shorts = check(stack(built["BIAS"], built["BIAS"], 0, flipped))
     assert not shorts
     assert opens == (["VDD"] if flipped else ["VSS"])
 
 
 @pytest.mark.parametrize("flipped", (False, True))
-def test_offset_bias_leaves_rows_apart(cells, flipped):
+def test_offset_bias_leaves_rows_apart(built, flipped):
     # one site off, the straps miss each other: the bias nets stay in two pieces
-    opens, _ = check(stack(cells["BIAS"], cells["BIAS"], 1, flipped))
+    opens, _ = check(stack(built["BIAS"], built["BIAS"], 1, flipped))
     assert set(opens) == {"VBN", "VBP", "VDD" if flipped else "VSS"}
 
 
-def test_a_bias_to_rail_short_is_found(cells):
-    d = stack(cells["TAP"], cells["FILL"], 0, False)
+def test_a_bias_to_rail_short_is_found(built):
+    d = stack(built["TAP"], built["FILL"], 0, False)
     d.box("Metal1", 0.3, 0.0, 0.46, T.VBN_Y)    # Metal1 from VSS up to the VBN track
     _, shorts = check(d)
     assert ("VBN", "VSS") in shorts

@@ -1,6 +1,6 @@
-"""Cases found by reading the code (first as listed misses, now fixed): float-safe contact
-counts in tap(), Act.d and pSD.k on ties drawn alone, and CDL / rule-table inputs that must
-fail with a message naming file and line."""
+# ---------------------------------------------------------------------------------------------
+# test_found_cases.py: cases found by reading the code, now fixed
+# ---------------------------------------------------------------------------------------------
 import json
 import tempfile
 from pathlib import Path
@@ -54,7 +54,9 @@ def test_tap_act_d():
 def test_ptap_psd_k():
     # pSD.k: a ptap1 drawn alone with implants() has pSD of at least 0.25 um2
     t = tap("ptap1", 0.30, 0.41)
-    for p in implants(t).on("pSD"):
+    psd = implants(t).on("pSD")
+    assert psd, "ptap1 0.30 x 0.41: no pSD drawn"
+    for p in psd:
         assert round(p.w * p.h, 6) >= R.pSD_k, f"ptap1 0.30 x 0.41: pSD {round(p.w * p.h, 6)} um2 (pSD.k)"
 
 

@@ -1,5 +1,6 @@
-"""vosum.gridroute on small grids: a Metal1 wall crossed in GatPoly, spacing kept between
-nets, refusals of bad input, and a grid too small, which must raise."""
+# ---------------------------------------------------------------------------------------------
+# test_gridroute.py: grid router on small grids
+# ---------------------------------------------------------------------------------------------
 import networkx as nx
 import pytest
 

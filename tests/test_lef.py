@@ -1,13 +1,13 @@
-"""Committed LEF views are what vosum/views/lef.py writes now, with pins in CDL port order."""
+# ---------------------------------------------------------------------------------------------
+# test_lef.py: committed LEF is fresh, pins in CDL order
+# ---------------------------------------------------------------------------------------------
 import re
 
 import pytest
+from conftest import CELLS
 
 from vosum.cdl import read_cdl
 from vosum.views.lef import cell_lef, site_lef
-
-NAMES = ["BIAS", "TAP", "FILL"]
-
 
 def _cdl(root, name):
     return read_cdl(root / "cells" / name / f"{name}.cdl", name)
@@ -21,19 +21,19 @@ def pins(text):
     return opened
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", CELLS)
 def test_lef_is_fresh(built, root, name):
     sub = _cdl(root, name)
     committed = (root / "cells" / name / f"{name}.lef").read_text()
     assert committed == cell_lef(built[name], sub.ports, sub.directions), \
-        f"cells/{name}/{name}.lef is stale: run python -m vosum.build lef {name}"
+        f"cells/{name}/{name}.lef is stale: run python -m vosum.build views {name}"
 
 
 def test_site_lef_is_fresh(root):
     assert (root / "lef" / "vosum_site.lef").read_text() == site_lef()
 
 
-@pytest.mark.parametrize("name", NAMES)
+@pytest.mark.parametrize("name", CELLS)
 def test_pin_order_is_cdl_port_order(root, name):
     text = (root / "cells" / name / f"{name}.lef").read_text()
     assert pins(text) == _cdl(root, name).ports

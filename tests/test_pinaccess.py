@@ -1,11 +1,12 @@
-"""vosum.pinaccess: Via1 sites of signal pins on the Metal2 grid, the two-column rule, V1.c /
-V1.c1 enclosure, Mn.b to other Metal2, a count worked out from the geometry of a drawn cell, and a pin with no Metal1."""
+# ---------------------------------------------------------------------------------------------
+# test_pinaccess.py: Via1 sites of pins on hand-drawn cells
+# ---------------------------------------------------------------------------------------------
 import pytest
 
 from vosum import template as T
 from vosum.cell import Cell
 from vosum.drawing import Rect
-from vosum.pinaccess import NOT_SIGNAL, PinAccessError, cell_access, columns, short_pins, sites
+from vosum.pinaccess import PinAccessError, cell_access, columns, short_pins, sites
 from vosum.rules import GRID, R
 from vosum.template import snap
 
@@ -15,10 +16,6 @@ C1 = snap(A + R.V1_c1)        # and with the V1.c1 endcap
 LX = T.M2_W / 2               # Metal2 landing: Mn.a wide, M2.c1 endcaps
 LY = snap(A + R.M2_c1)
 WIDE = 20.0                   # a cell width that holds every column used here
-
-
-def col(k):
-    return snap(T.M2_OFFSET + k * T.M2_PITCH)
 
 
 def track(j):
@@ -33,29 +30,29 @@ def box(x0, y0, x1, y1):
 
 def test_two_columns_pass():
     # one track, columns 1 and 2 (x 0.72 and 1.20), V1.c1 endcaps on the pin's ends
-    pin = [box(col(1) - C1, track(5) - C, col(2) + C1, track(5) + C)]
+    pin = [box(T.m2_column(1) - C1, track(5) - C, T.m2_column(2) + C1, track(5) + C)]
     got = sites(pin, [], WIDE)
-    assert columns(got) == [col(1), col(2)] and len(got) == 2
+    assert columns(got) == [T.m2_column(1), T.m2_column(2)] and len(got) == 2
     assert len(columns(got)) >= T.MIN_ACCESS_POINTS
 
 
 def test_one_column_fails():
     # the right end a grid step short of column 2's endcap: column 2 has no site
-    pin = [box(col(1) - C1, track(5) - C, snap(col(2) + C1 - GRID), track(5) + C)]
+    pin = [box(T.m2_column(1) - C1, track(5) - C, snap(T.m2_column(2) + C1 - GRID), track(5) + C)]
     got = sites(pin, [], WIDE)
-    assert columns(got) == [col(1)]
+    assert columns(got) == [T.m2_column(1)]
     assert len(columns(got)) < T.MIN_ACCESS_POINTS
 
 
 def test_sites_inside_cell_width():
-    pin = [box(col(3) - C1, track(5) - C, col(3) + C1, track(5) + C)]
-    assert len(sites(pin, [], col(3))) == 1
-    assert sites(pin, [], snap(col(3) - GRID)) == []
+    pin = [box(T.m2_column(3) - C1, track(5) - C, T.m2_column(3) + C1, track(5) + C)]
+    assert len(sites(pin, [], T.m2_column(3))) == 1
+    assert sites(pin, [], snap(T.m2_column(3) - GRID)) == []
 
 
 # -- enclosure -------------------------------------------------------------------------------
 
-X, Y = col(3), track(6)
+X, Y = T.m2_column(3), track(6)
 # (half width, half height) of a pin that just holds one Via1: V1.c on the long sides, V1.c1
 # endcaps, either way round
 EXACT = [(C, C1), (C1, C)]
@@ -124,11 +121,11 @@ def test_metal2_both_sides_nearest_decides(left, right):
 def hand_cell():
     c = Cell("PA", 4)      # 1.92 wide: Metal2 columns at x 0.24, 0.72, 1.20, 1.68
     # pin A: x 0.575..1.785, y 1.995..2.665
-    c.pin("A", "Metal1", box(col(1) - C1, track(5) - C, col(3) + C, track(6) + C1))
+    c.pin("A", "Metal1", box(T.m2_column(1) - C1, track(5) - C, T.m2_column(3) + C, track(6) + C1))
     # Metal2 above column 1.20 whose lower end is a grid step under Mn.b from the y 2.52 landing
-    c.drawing.box("Metal2", col(2) - LX, snap(track(6) + LY + R.Mn_b - GRID), col(2) + LX, 4.0)
+    c.drawing.box("Metal2", T.m2_column(2) - LX, snap(track(6) + LY + R.Mn_b - GRID), T.m2_column(2) + LX, 4.0)
     # pin B: one site at x 0.24, y 3.36
-    c.pin("B", "Metal1", box(col(0) - C1, track(8) - C, col(0) + C1, track(8) + C))
+    c.pin("B", "Metal1", box(T.m2_column(0) - C1, track(8) - C, T.m2_column(0) + C1, track(8) + C))
     return c
 
 
@@ -149,9 +146,8 @@ def test_counted_sites():
 
 
 def test_rails_and_bias_not_signal():
-    assert set(NOT_SIGNAL) == {"VDD", "VSS", "VBN", "VBP"}
     c = hand_cell()
-    assert set(NOT_SIGNAL) <= set(c.pins)
+    assert set(T.FRAME_NETS) <= set(c.pins)
     assert set(cell_access(c)) == {"A", "B"}
 
 
@@ -170,6 +166,6 @@ def test_no_metal1_raises():
 
 def test_cell_pin_without_metal1_raises():
     c = Cell("PB", 4)
-    c.pin("Z", "Metal2", box(col(1) - LX, 1.0, col(1) + LX, 3.0))
+    c.pin("Z", "Metal2", box(T.m2_column(1) - LX, 1.0, T.m2_column(1) + LX, 3.0))
     with pytest.raises(PinAccessError, match="no Metal1"):
         cell_access(c)

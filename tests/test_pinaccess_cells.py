@@ -1,5 +1,7 @@
-"""Every signal pin of every built cell has Via1 sites on two Metal2 columns (DR-O5), but for
-the pins listed in tests/PINACCESS_MISSES, which must still miss (a fixed one leaves the list)."""
+# ---------------------------------------------------------------------------------------------
+# test_pinaccess_cells.py: two access columns on every built signal pin
+# ---------------------------------------------------------------------------------------------
+# Pins listed in tests/PINACCESS_MISSES must still miss; a fixed one leaves the list.
 from pathlib import Path
 
 from vosum import template as T

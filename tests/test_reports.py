@@ -1,4 +1,6 @@
-"""Committed generated reports equal what their generator writes now."""
+# ---------------------------------------------------------------------------------------------
+# test_reports.py: committed generated reports are fresh
+# ---------------------------------------------------------------------------------------------
 from vosum import cases
 from vosum.cell import ROOT
 

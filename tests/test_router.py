@@ -1,6 +1,6 @@
-"""vosum.router on tests/cases/*.json and on small channels: clean routes, listed misses,
-determinism, the track bound, density, Channel.check refusals, gate columns, the Metal2 grid,
-garbled case files, and BIAS's own channel."""
+# ---------------------------------------------------------------------------------------------
+# test_router.py: channel router on the cases and small channels
+# ---------------------------------------------------------------------------------------------
 import json
 import os
 import subprocess
@@ -13,7 +13,7 @@ from vosum import cases
 from vosum import template as T
 from vosum.cases import CaseError, channel, load, run
 from vosum.connectivity import check_cell
-from vosum.router import PAD_H, POLY_PAD, Channel, RouteError, Terminal, density, route
+from vosum.router import PAD_HEIGHT, POLY_PAD, Channel, RouteError, Terminal, density, route
 from vosum.rules import GRID, R
 from vosum.template import snap
 
@@ -38,11 +38,6 @@ def case(top, bottom, tracks, **more):
 
 def drawn(d):
     return sorted((lay, r.x0, r.y0, r.x1, r.y1) for lay, r in d.rects)
-
-
-def on_m2_grid(x):
-    k = (x - T.M2_OFFSET) / T.M2_PITCH
-    return abs(k - round(k)) < 1e-6
 
 
 # -- every case ------------------------------------------------------------------------------
@@ -209,12 +204,12 @@ def test_density_densest_column_either_end():
 # -- Channel.check ---------------------------------------------------------------------------
 
 Y0 = 1.0
-FIRST = snap(Y0 + PAD_H / 2 + R.M1_b)        # the lowest track that keeps M1.b to the bottom ends
+FIRST = snap(Y0 + PAD_HEIGHT / 2 + R.M1_b)        # the lowest track that keeps M1.b to the bottom ends
 
 
 def chan(terms, tracks=None, y_bottom=Y0, y_top=None):
     tracks = tracks or [snap(FIRST + k * T.TRACK) for k in range(3)]
-    y_top = y_top if y_top is not None else snap(tracks[-1] + PAD_H / 2 + R.M1_b)
+    y_top = y_top if y_top is not None else snap(tracks[-1] + PAD_HEIGHT / 2 + R.M1_b)
     return Channel("chk", terms, y_bottom, y_top, tracks)
 
 
@@ -233,8 +228,8 @@ def test_check_tracks_ascending():
 
 
 def test_check_track_spacing():
-    # a Via1 landing (PAD_H) on each of two tracks keeps M1.b: exactly at it passes, a grid step under fails
-    at = snap(PAD_H + R.M1_b)
+    # a Via1 landing (PAD_HEIGHT) on each of two tracks keeps M1.b: exactly at it passes, a grid step under fails
+    at = snap(PAD_HEIGHT + R.M1_b)
     chan(PAIR, tracks=[FIRST, snap(FIRST + at)]).check()
     with pytest.raises(RouteError, match="closer"):
         chan(PAIR, tracks=[FIRST, snap(FIRST + at - GRID)]).check()
@@ -242,7 +237,7 @@ def test_check_track_spacing():
 
 def test_check_edge_tracks():
     tracks = [FIRST, snap(FIRST + T.TRACK)]
-    top = snap(tracks[-1] + PAD_H / 2 + R.M1_b)
+    top = snap(tracks[-1] + PAD_HEIGHT / 2 + R.M1_b)
     chan(PAIR, tracks, y_bottom=Y0, y_top=top).check()
     with pytest.raises(RouteError, match="edge tracks"):
         chan(PAIR, tracks, y_bottom=snap(Y0 + GRID), y_top=top).check()
@@ -344,10 +339,10 @@ def test_metal2_on_grid(path):
     except RouteError:
         return
     for r in res.drawing.on("Metal2"):
-        assert on_m2_grid(r.cx) and r.w == T.M2_W, f"Metal2 {r} off the grid"
+        assert T.on_m2_grid(r.cx) and r.w == T.M2_W, f"Metal2 {r} off the grid"
         assert all(abs(r.cx - b) > 1e-6 for b in ch.m2_blocked), f"Metal2 {r} on a blocked column"
     for x in res.m2.values():
-        assert on_m2_grid(x)
+        assert T.on_m2_grid(x)
 
 
 def _cycle_case(xs, tracks=4, **more):
@@ -361,7 +356,7 @@ def _cycle_case(xs, tracks=4, **more):
 
 
 COLS = tuple(snap(cases.X0 + i * PITCH) for i in (0, 1, 3))      # x 0.48, 0.99, 2.01
-AXIS = snap(T.M2_OFFSET + 2.5 * T.M2_PITCH)                        # x 1.44, between two grid columns
+AXIS = T.m2_column(2.5)                        # x 1.44, between two grid columns
 MIRROR = tuple(snap(2 * AXIS - x) for x in COLS)                   # x 2.40, 1.89, 0.87
 
 
@@ -372,7 +367,7 @@ def test_metal2_avoids_blocked_column(xs):
     c = _cycle_case(xs)
     ch = channel(c)
     t = next(t for t in ch.terminals if t.net == "b" and t.side == "top")
-    near = min((col for col in (snap(T.M2_OFFSET + k * T.M2_PITCH) for k in range(10))
+    near = min((col for col in (T.m2_column(k) for k in range(10))
                 if min(xs[1:]) <= col <= max(xs[1:])), key=lambda x: abs(x - t.x))
     free = route(ch)
     assert free.m2.get(t) == near, f"precondition: b's branch on {near}, got {free.m2}"
@@ -382,14 +377,14 @@ def test_metal2_avoids_blocked_column(xs):
     res = route(ch)
     assert res.m2 and near not in res.m2.values()
     for r in res.drawing.on("Metal2"):
-        assert abs(r.cx - near) > 1e-6 and on_m2_grid(r.cx)
+        assert abs(r.cx - near) > 1e-6 and T.on_m2_grid(r.cx)
     row, _ = run(c)
     assert row["result"] == "route" and (row["opens"], row["shorts"]) == ([], [])
 
 
 def test_metal2_every_column_blocked():
     # the same channel with every column near it blocked must raise, naming the net
-    c = _cycle_case(COLS, m2_blocked=[snap(T.M2_OFFSET + k * T.M2_PITCH) for k in range(-3, 12)])
+    c = _cycle_case(COLS, m2_blocked=[T.m2_column(k) for k in range(-3, 12)])
     with pytest.raises(RouteError, match=r"no free Metal2 column for (net|any of nets) .*\b[ab]\b"):
         route(channel(c))
 
@@ -410,10 +405,6 @@ GARBLED = {
     "tracks_text": json.dumps(dict(GOOD, tracks="2")),
     "row_entry_number": json.dumps(dict(GOOD, top=[1, None])),
 }
-
-# garbled inputs that vosum/cases.py does not yet stop with a CaseError naming the file
-LOAD_MISSES = {}
-
 
 def _case_error(path):
     """True when loading the file (and making its channel) stops with a CaseError naming it."""
@@ -444,10 +435,7 @@ def test_good_case_file_loads(tmp_path):
 def test_garbled_case_file(tmp_path, name):
     path = tmp_path / f"{name}.json"
     path.write_text(GARBLED[name])
-    if name in LOAD_MISSES:
-        assert not _case_error(path), f"{name} now fails with CaseError: take it off LOAD_MISSES"
-    else:
-        assert _case_error(path), f"{name}: no CaseError naming {path}"
+    assert _case_error(path), f"{name}: no CaseError naming {path}"
 
 
 # -- BIAS ------------------------------------------------------------------------------------
@@ -458,14 +446,3 @@ def test_bias_channel(built):
     assert res.m2 == {} and res.drawing.on("Metal2") == [] and res.m2_length == 0
     assert res.tracks_used <= len(res.channel.tracks)
     assert check_cell(c) == ([], [])
-
-
-# -- summary ---------------------------------------------------------------------------------
-
-def test_zz_misses_summary():
-    print("\nrouter misses (tests/cases/MISSES):")
-    for name, why in sorted(cases.misses().items()):
-        print(f"  {name}: {why}")
-    print("case-file misses (LOAD_MISSES):")
-    for name, why in sorted(LOAD_MISSES.items()):
-        print(f"  {name}: {why}")

@@ -1,4 +1,6 @@
-"""The committed rule table and layer numbers against the kit's deck and layer properties."""
+# ---------------------------------------------------------------------------------------------
+# test_rules.py: rule table and layer numbers against the kit
+# ---------------------------------------------------------------------------------------------
 import json
 
 import pytest

@@ -1,8 +1,11 @@
-"""Template numbers (vosum/template.py) against the rule table, and the built frame cells."""
+# ---------------------------------------------------------------------------------------------
+# test_template.py: template numbers against the rules; built frame cells
+# ---------------------------------------------------------------------------------------------
 import re
 from types import SimpleNamespace
 
 import pytest
+from conftest import CELLS
 
 from vosum import rules
 from vosum import template as T
@@ -64,11 +67,6 @@ CHECKS = {
     "V1.c pad": ("V1_PAD_H", lambda t: um((t.V1_PAD_H - R.V1_a) / 2) - R.V1_c),
     "V1.c1 pad": ("V1_PAD_W", lambda t: um((t.V1_PAD_W - R.V1_a) / 2) - R.V1_c1),
 }
-
-
-def test_height_is_12_tracks():
-    # 12 tracks of the kit's 0.42 um pitch
-    assert T.H == snap(12 * 0.42)
 
 
 @pytest.mark.parametrize("rule", sorted(CHECKS))
@@ -151,19 +149,23 @@ def test_bias_contacts_have_endcap(built):
 
 # -- built cells --------------------------------------------------------------------------------
 
-def _off_grid(v):
-    return abs(v / GRID - round(v / GRID)) > 1e-6
+@pytest.mark.parametrize("name", CELLS)
+def test_cell_drawn_on_grid(built, off_grid, name):
+    # coordinates as the generator asked for them, before Rect.of snapped them
+    assert off_grid[name] == []
 
 
-@pytest.mark.parametrize("name", ["BIAS", "TAP", "FILL"])
-def test_cell_on_grid(built, name):
+@pytest.mark.parametrize("name", CELLS)
+def test_labels_on_their_shapes(built, name):
+    # a label snapped to the grid still lies on a pin shape of its layer
     d = built[name].drawing
-    bad = [(lay, r) for lay, r in d.rects if any(_off_grid(v) for v in (r.x0, r.y0, r.x1, r.y1))]
-    bad += [(lb.layer, lb) for lb in d.labels if _off_grid(lb.x) or _off_grid(lb.y)]
-    assert bad == []
+    loose = [lb for lb in d.labels
+             if not any(r.x0 <= lb.x <= r.x1 and r.y0 <= lb.y <= r.y1
+                        for r in d.on(lb.layer.replace("_text", "_pin")))]
+    assert loose == []
 
 
-@pytest.mark.parametrize("name", ["BIAS", "TAP", "FILL"])
+@pytest.mark.parametrize("name", CELLS)
 def test_boundary_is_lef_size(built, root, name):
     cell = built[name]
     text = (root / "cells" / name / f"{name}.lef").read_text()

@@ -1,11 +1,7 @@
-"""Build cells from their sources.
-
-    python -m vosum.build gds CELL ...     GDS into build/gds/ and LEF into build/lef/
-    python -m vosum.build views CELL ...   the committed LEF: cells/NAME/NAME.lef, lef/vosum_site.lef
-    python -m vosum.build all CELL ...     both, building each cell once
-
-signoff's rebuilt check compares the committed LEF with build/lef/.
-"""
+# ---------------------------------------------------------------------------------------------
+# build.py: GDS and LEF of cells from their sources
+# ---------------------------------------------------------------------------------------------
+import argparse
 import sys
 
 from vosum.cdl import read_cdl
@@ -14,10 +10,14 @@ from vosum.views import lef
 
 
 def main(argv):
-    if len(argv) < 2 or argv[0] not in ("gds", "views", "all"):
-        print(__doc__, file=sys.stderr)
-        return 2
-    what, names = argv[0], argv[1:]
+    parser = argparse.ArgumentParser(prog="python -m vosum.build",
+                                     description="Build cells from their generators and CDL.")
+    parser.add_argument("what", choices=("gds", "views", "all"),
+                        help="gds: GDS into build/gds/ and LEF into build/lef/; views: the committed "
+                             "LEF, cells/NAME/NAME.lef and lef/vosum_site.lef; all: both, one build each")
+    parser.add_argument("names", nargs="+", metavar="CELL")
+    args = parser.parse_args(argv)
+    what, names = args.what, args.names
     for name in names:
         cell = build(name)
         sub = read_cdl(ROOT / "cells" / name / f"{name}.cdl", name)
@@ -26,6 +26,7 @@ def main(argv):
             cell.write_gds(ROOT / "build" / "gds" / f"{name}.gds")
             lef.write(ROOT / "build" / "lef" / "cells" / f"{name}.lef", text)
         if what in ("views", "all"):
+            # signoff's rebuilt check compares this committed LEF with build/lef/
             lef.write(ROOT / "cells" / name / f"{name}.lef", text)
     for folder in (("build/lef",) if what == "gds" else ("lef",) if what == "views" else ("build/lef", "lef")):
         lef.write(ROOT / folder / "vosum_site.lef", lef.site_lef())

@@ -1,14 +1,9 @@
-"""Channel cases (tests/cases/*.json): load one, route it, and check its nets.
-
-A case lists its top and bottom terminal rows column by column (a net name for a
-source/drain Metal1 terminal, "g:NET" for a gate's GatPoly, or null), the column pitch, and how
-many tracks it may use. Terminals become Metal1 stubs beyond the channel
-edges, labelled with their net, so the connectivity checker sees the routed channel as a cell.
-
-    python -m vosum.cases report      route every case, write reports/router.md
-    python -m vosum.cases random      write the fixed-seed random cases
-    python -m vosum.cases cell NAME   write cell NAME's own channel as a case
-"""
+# ---------------------------------------------------------------------------------------------
+# cases.py: channel-routing cases, loaded, routed and checked
+# ---------------------------------------------------------------------------------------------
+# A case's terminals become Metal1 stubs beyond the channel edges, labelled with their net, so
+# the connectivity checker sees the routed channel as a cell.
+import argparse
 import json
 import random
 import sys
@@ -17,7 +12,7 @@ from pathlib import Path
 from vosum import template as T
 from vosum.connectivity import check
 from vosum.drawing import Drawing
-from vosum.router import POLY_PAD, W, Channel, RouteError, Terminal, density, route
+from vosum.router import POLY_PAD, WIRE, Channel, RouteError, Terminal, density, route
 from vosum.rules import GRID, R
 from vosum.template import snap
 
@@ -33,6 +28,9 @@ class CaseError(Exception):
 
 
 def load(path):
+    """A case file: top and bottom rows column by column (a net name for a source/drain Metal1
+    terminal, "g:NET" for a gate's GatPoly, or null) or a list of terminals, and the tracks it
+    may use."""
     path = Path(path)
     try:
         c = json.loads(path.read_text())
@@ -105,7 +103,7 @@ def stubs(ch):
             # Metal1 as wide as the contact (so it keeps M1.b from the S/D stubs beside it),
             # with M1.c1 endcaps, running outward far enough for M1.d
             y0 = c - sign * (R.Cnt_a / 2 + R.M1_c1)
-            r = d.box("Metal1", t.x - hw, y0, t.x + hw, y0 + sign * (R.M1_d / W + GRID))
+            r = d.box("Metal1", t.x - hw, y0, t.x + hw, y0 + sign * (R.M1_d / WIRE + GRID))
         d.label("Metal1_text", t.net, r.cx, r.cy)
     return d
 
@@ -218,27 +216,31 @@ def report(rows, cells=()):
 
 
 def main(argv):
-    if argv == ["random"]:
+    parser = argparse.ArgumentParser(prog="python -m vosum.cases",
+                                     description="Channel-routing cases of tests/cases/.")
+    verbs = parser.add_subparsers(dest="verb", required=True)
+    verbs.add_parser("report", help="route every case and write reports/router.md")
+    verbs.add_parser("random", help="write the fixed-seed random cases")
+    one = verbs.add_parser("cell", help="write a cell's own channel as a case")
+    one.add_argument("name", metavar="CELL")
+    args = parser.parse_args(argv)
+    if args.verb == "random":
         for c in random_cases():
             (CASES / f"{c['name']}.json").write_text(json.dumps(c, indent=1) + "\n")
-        return 0
-    if len(argv) == 2 and argv[0] == "cell":
+    elif args.verb == "cell":
         from vosum.cell import build
-        c = build(argv[1])
-        ch = c.channel.channel
-        case = {"generated_by": f"python -m vosum.cases cell {argv[1]} (from cells/{argv[1]}/{argv[1]}.py)",
-                "name": f"cell_{argv[1]}", "tracks": len(ch.tracks),
+        name = args.name
+        ch = build(name).channel.channel
+        case = {"generated_by": f"python -m vosum.cases cell {name} (from cells/{name}/{name}.py)",
+                "name": f"cell_{name}", "tracks": len(ch.tracks),
                 "m2_blocked": list(ch.m2_blocked),
                 "terminals": [{"net": t.net, "x": t.x, "side": t.side, "kind": t.kind, "width": t.width}
                               for t in ch.terminals]}
-        (CASES / f"cell_{argv[1]}.json").write_text(json.dumps(case, indent=1) + "\n")
-        return 0
-    if argv == ["report"]:
+        (CASES / f"cell_{name}.json").write_text(json.dumps(case, indent=1) + "\n")
+    else:
         rows = [run(load(p))[0] for p in all_cases()]
         (ROOT / "reports" / "router.md").write_text(report(rows, cell_metal2()))
-        return 0
-    print(__doc__, file=sys.stderr)
-    return 2
+    return 0
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
-"""Read one .SUBCKT of a CDL file: ports in order, and its MOS devices with W, L and fingers."""
+# ---------------------------------------------------------------------------------------------
+# cdl.py: one .SUBCKT of a CDL file, read strictly
+# ---------------------------------------------------------------------------------------------
 import re
 from dataclasses import dataclass, field
 from pathlib import Path

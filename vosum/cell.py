@@ -1,11 +1,13 @@
-"""Cell: the template frame (rails, tie strips, bias tracks, wells, boundary), placed devices,
-wiring, pins; written to GDS. A cell's generator (cells/NAME/NAME.py) builds one of these."""
+# ---------------------------------------------------------------------------------------------
+# cell.py: template frame, devices, wiring and pins of a cell
+# ---------------------------------------------------------------------------------------------
 import importlib.util
 import math
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from vosum import gridroute
 from vosum import template as T
 from vosum.cdl import read_cdl
 from vosum.devices import CONT_ACT, chain, mos
@@ -15,9 +17,7 @@ from vosum.rules import R
 from vosum.template import snap
 
 ROOT = Path(__file__).resolve().parent.parent
-RAILS = ("VDD", "VSS")
 PIN_ROW = 0.5      # where pin bars go first, as a share of the channel's rows from its bottom
-BIAS_NETS = ("VBN", "VBP")
 
 
 class CellError(Exception):
@@ -28,7 +28,7 @@ class CellError(Exception):
 class Cell:
     name: str
     sites: int
-    klass: str = "CORE"                     # LEF CLASS
+    lef_class: str = "CORE"
     strip_contacts: bool = True
     drawing: Drawing = field(default_factory=Drawing)
     pins: dict = field(default_factory=dict)    # net -> [(layer, Rect)]
@@ -203,16 +203,15 @@ class Cell:
         """Route the channel with vosum.gridroute (Metal1, GatPoly, Metal2): wanted as for
         route_channel; each net of pins gets a Via1-wide Metal1 bar over two Metal2 columns,
         which becomes its pin. Returns the Routed result."""
-        from vosum import gridroute as G
         devs = {inst: (m, nets) for inst, m, nets in self.devices}
         nm = [m for m, _ in devs.values() if m.kind == "nmos"]
         pm = [m for m, _ in devs.values() if m.kind == "pmos"]
-        y_bottom, y_top, ys = self._channel(G.HALF[G.M1] + R.M1_b)
+        y_bottom, y_top, ys = self._channel(gridroute.HALF[gridroute.M1] + R.M1_b)
         if len(ys) < 2:
             raise CellError(f"{self.name}: no room for a channel between the device rows")
         act_n = max((m.channel.y1 for m in nm), default=0.0)
         act_p = min((m.channel.y0 for m in pm), default=T.H)
-        keep = max(R.Gat_d + G.PAD / 2, R.Cnt_e + R.Cnt_a / 2)
+        keep = max(R.Gat_d + gridroute.PAD / 2, R.Cnt_e + R.Cnt_a / 2)
         cont_m1 = R.Cnt_a / 2 + R.M1_c1 + R.M1_b          # a contact's Metal1 endcap, and M1.b
         pad_rows = {i for i, y in enumerate(ys) if y - keep >= act_n - 1e-9 and y + keep <= act_p + 1e-9
                     and y - cont_m1 >= y_bottom - 1e-9 and y + cont_m1 <= y_top + 1e-9}
@@ -223,20 +222,20 @@ class Cell:
         for m in nm + pm:
             dev_x.update(r.cx for r in m.sd_metal if r)
             dev_x.update(g.cx for g in m.gates)
-        edge = G.PITCH[G.M1] / 2
+        edge = gridroute.PITCH[gridroute.M1] / 2
         base = sorted(dev_x | {snap(edge), snap(self.width - edge)})
         xs = []
         for a, b in zip(base, base[1:] + [None]):
             xs.append(a)
-            if b is not None and b - a > 2 * G.PITCH[G.M1]:
-                n = int((b - a) // G.PITCH[G.M1])
+            if b is not None and b - a > 2 * gridroute.PITCH[gridroute.M1]:
+                n = int((b - a) // gridroute.PITCH[gridroute.M1])
                 xs.extend(snap(a + (b - a) * i / n) for i in range(1, n))
         blocked = {r.cx for lay, r in self.drawing.rects if lay == "Metal2"}
-        m2x = [snap(T.M2_OFFSET + k * T.M2_PITCH) for k in range(self.sites)]
+        m2x = [T.m2_column(k) for k in range(self.sites)]
         m2x = [x for x in m2x if all(abs(x - b) > 1e-6 for b in blocked)]
         xs = sorted({snap(x) for x in xs} | {snap(x) for x in m2x})
         col = {x: i for i, x in enumerate(xs)}
-        pins_ = []
+        terminals = []
         stubs = []
         obstacles = {}
         wanted_set = {(inst, which) for inst, which, *_ in wanted}
@@ -244,13 +243,13 @@ class Cell:
             side = 0 if m.kind == "nmos" else len(ys) - 1
             g = m.gates[0]
             if (inst, "G") not in wanted_set:
-                obstacles[(G.POLY, col[g.cx], side)] = nets["G"]
+                obstacles[(gridroute.POLY, col[g.cx], side)] = nets["G"]
             # a gate longer than Gat.a ends that wide beside the edge row: its net holds the
             # columns where another net's poly would come within Gat.b of its endcap
             if g.w > R.Gat_a + 1e-9:
                 for j, x in enumerate(xs):
                     if abs(x - g.cx) < g.w / 2 + R.Gat_b + R.Gat_a / 2 - 1e-9:
-                        obstacles.setdefault((G.POLY, j, side), nets["G"])
+                        obstacles.setdefault((gridroute.POLY, j, side), nets["G"])
         for inst, which, *at in wanted:
             m, nets = devs[inst]
             side = 0 if m.kind == "nmos" else len(ys) - 1
@@ -262,7 +261,7 @@ class Cell:
                 else:
                     stub = self.drawing.box("GatPoly", g.x0, y, g.x1, g.y0)
                 stubs.append((nets["G"], "GatPoly", stub))
-                pins_.append(G.Pin(nets["G"], G.POLY, col[g.cx], side))
+                terminals.append(gridroute.Pin(nets["G"], gridroute.POLY, col[g.cx], side))
                 continue
             strip = m.sd_metal[int(which[1:])]
             if strip is None:
@@ -272,32 +271,34 @@ class Cell:
             else:
                 stub = self.m1(strip.x0, y, strip.x1, strip.y0 + R.M1_a)
             stubs.append((nets[which], "Metal1", stub))
-            pins_.append(G.Pin(nets[which], G.M1, col[strip.cx], side))
+            terminals.append(gridroute.Pin(nets[which], gridroute.M1, col[strip.cx], side))
         shapes = []
         for inst, (m, nets) in devs.items():
             for i, r in enumerate(m.sd_metal):
                 if r is not None:
                     shapes.append((nets[f"r{i}"], "Metal1", r))
         shapes += [(n, lay, r) for n, lay, r in stubs]
-        grid = G.Grid(xs, ys, pins_, obstacles=obstacles, pad_rows=pad_rows, via_rows=via_rows,
-                      m2_cols=frozenset(col[x] for x in m2x), shapes=shapes, name=self.name)
+        grid = gridroute.Grid(xs, ys, terminals, obstacles=obstacles, pad_rows=pad_rows,
+                              via_rows=via_rows, m2_cols=frozenset(col[x] for x in m2x),
+                              shapes=shapes, name=self.name)
         # pins: a Via1-wide Metal1 bar for each pin net, placed before routing; its Via1 sites
-        # on MIN_ACCESS_POINTS Metal2 columns are held free of the cell's Metal2 (DR-O5)
-        grid.bars = self._pin_bars(grid, pins, G)
+        # on MIN_ACCESS_POINTS Metal2 columns are held free of the cell's Metal2, so the block
+        # router can land on every pin from two tracks
+        grid.bars = self._pin_bars(grid, pins)
         avoid = set()
         for row, c0, c1 in grid.bars.values():
-            for x in T.m2_columns(xs[c0] - G.HALF[G.M1], xs[c1] + G.HALF[G.M1]):
+            for x in T.m2_columns(xs[c0] - gridroute.HALF[gridroute.M1], xs[c1] + gridroute.HALF[gridroute.M1]):
                 # the cell's Metal2 there would close a Via1 site: it costs more
-                avoid.update((G.M2, col[x], r) for r in (row - 1, row, row + 1) if 0 <= r < len(ys))
+                avoid.update((gridroute.M2, col[x], r) for r in (row - 1, row, row + 1) if 0 <= r < len(ys))
         grid.avoid = frozenset(avoid)
-        res = G.route(grid)
+        res = gridroute.route(grid)
         self.drawing.extend(res.drawing)
         for net, rect in res.bars.items():
             self.mark_pin(net, rect)
         self.channel = res
         return res
 
-    def _pin_bars(self, grid, pins, G):
+    def _pin_bars(self, grid, pins):
         """A free row window for each pin net's bar, near its terminals, covering two Metal2
         columns (template.MIN_ACCESS_POINTS) with their Via1 landings."""
         taken = {(p.layer, p.col, p.row): p.net for p in grid.pins}
@@ -313,7 +314,7 @@ class Cell:
             for r in mid_rows:
                 for c0 in range(len(grid.xs)):
                     for c1 in range(c0, len(grid.xs)):
-                        lo, hi = grid.xs[c0] - G.HALF[G.M1], grid.xs[c1] + G.HALF[G.M1]
+                        lo, hi = grid.xs[c0] - gridroute.HALF[gridroute.M1], grid.xs[c1] + gridroute.HALF[gridroute.M1]
                         if len(T.m2_columns(lo, hi)) >= T.MIN_ACCESS_POINTS:
                             break
                     else:
@@ -322,8 +323,8 @@ class Cell:
                     near = set()
                     for c in window:
                         near.update(j for j in range(len(grid.xs))
-                                    if abs(grid.xs[j] - grid.xs[c]) < G.PITCH[G.M1] - 1e-9)
-                    if any(taken.get((G.M1, j, r), net) != net for j in near | set(window)):
+                                    if abs(grid.xs[j] - grid.xs[c]) < gridroute.PITCH[gridroute.M1] - 1e-9)
+                    if any(taken.get((gridroute.M1, j, r), net) != net for j in near | set(window)):
                         continue
                     cost = (mid_rows.index(r), abs((grid.xs[c0] + grid.xs[c1]) / 2 - centre), c1 - c0, c0)
                     if best is None or cost < best[0]:
@@ -333,7 +334,7 @@ class Cell:
             r, c0, c1 = best[1]
             bars[net] = (r, c0, c1)
             for c in range(c0, c1 + 1):
-                taken[(G.M1, c, r)] = net
+                taken[(gridroute.M1, c, r)] = net
         return bars
 
     def m1(self, x0, y0, x1, y1):
@@ -347,7 +348,7 @@ class Cell:
 
     def m2_strap(self, net, x):
         """An edge-to-edge vertical Metal2 strap on grid column x, as a pin of net."""
-        if abs(((x - T.M2_OFFSET) / T.M2_PITCH) - round((x - T.M2_OFFSET) / T.M2_PITCH)) > 1e-6:
+        if not T.on_m2_grid(x):
             raise CellError(f"{self.name}: Metal2 strap at x={x} is off the Metal2 grid")
         return self.pin(net, "Metal2", Rect.of(x - T.M2_W / 2, 0, x + T.M2_W / 2, T.H))
 

@@ -1,7 +1,8 @@
-"""Nets of a drawing: a networkx graph of Activ (split by gates), GatPoly, Cont, Metal1, Via1
-and Metal2 rectangles, an edge where two shapes that conduct into each other touch. Labels
-(the port texts, and the device terminals a cell's generator placed) name the pieces; a net in
-several pieces is an open, a piece with two nets a short."""
+# ---------------------------------------------------------------------------------------------
+# connectivity.py: opens and shorts of a drawing's nets
+# ---------------------------------------------------------------------------------------------
+# Shapes that conduct into each other are joined in one graph, Activ split by its gates. Labels
+# name the pieces: a net in several pieces is an open, a piece with two nets a short.
 from collections import defaultdict
 
 import networkx as nx

@@ -1,11 +1,10 @@
-"""Device primitives: sg13_lv_nmos, sg13_lv_pmos, ntap1, ptap1, drawn as rectangles.
-
-A MOS is drawn with straight vertical gates over a horizontal Activ strip. In local
-coordinates an nmos channel spans y = 0..w with its gate contact ("head") above the channel;
-a pmos is the mirror image (channel y = -w..0, head below), so heads face the cell's middle.
-A width under one contact's Activ (Cont + 2 Cnt.c = 0.30) gets a widened diffusion at each
-contact (dogbone), drawn away from the head, keeping the channel's W exact.
-"""
+# ---------------------------------------------------------------------------------------------
+# devices.py: sg13_lv_nmos, sg13_lv_pmos, ntap1 and ptap1 as rectangles
+# ---------------------------------------------------------------------------------------------
+# In local coordinates an nmos channel spans y = 0..w with its gate contact (the head) above
+# it; a pmos is the mirror image, so the heads face the cell's middle. A width under one
+# contact's Activ (Cont + 2 Cnt.c = 0.30) gets a dogbone at each contact, drawn away from the
+# head, so the channel's W stays exact.
 from dataclasses import dataclass, field
 
 from vosum.drawing import Drawing, Rect

@@ -1,8 +1,12 @@
-"""Rectangles by layer, labels, and writing them to GDS with gdstk (1 nm database unit)."""
+# ---------------------------------------------------------------------------------------------
+# drawing.py: rectangles by layer, labels, GDS output
+# ---------------------------------------------------------------------------------------------
 from dataclasses import dataclass, field
 
 from vosum.rules import LAYERS
 from vosum.template import snap
+
+NM_PER_UM = 1000    # the GDS database unit is 1 nm
 
 
 class DrawError(Exception):
@@ -100,3 +104,17 @@ class Drawing:
             ln, dt = LAYERS[lb.layer]
             cell.add(gdstk.Label(lb.text, (lb.x, lb.y), layer=ln, texttype=dt))
         lib.write_gds(str(path))
+
+
+def nm(v):
+    """A length in um as whole database units."""
+    return round(v * NM_PER_UM)
+
+
+def region(rects):
+    """Rectangles as one merged KLayout region, in database units."""
+    import klayout.db as kdb
+    reg = kdb.Region()
+    for r in rects:
+        reg.insert(kdb.Box(nm(r.x0), nm(r.y0), nm(r.x1), nm(r.y1)))
+    return reg.merged()

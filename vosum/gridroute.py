@@ -1,26 +1,20 @@
-"""Grid router for cells: Metal1 and GatPoly, both in either direction, and Metal2 along the
-template's Metal2 columns, on the columns of the devices and the rows of the template's Metal1
-grid, joined by Cont on poly pads and by Via1.
-
-A net in Metal1 that runs from the NMOS to the PMOS row cuts the channel; another net crosses
-it in GatPoly under it, which a channel router with Metal1 trunks cannot do. Nets are routed
-one at a time by a shortest-path search (Dijkstra, fixed order, ties broken by node order),
-and all of them again for a bounded number of rounds in which nets that come nearer each
-other than a layer's pitch (or a pad or Via1 landing allows) pay more for that room, and
-more each round (negotiated congestion, as FPGA and detailed routers do). Terminals and pin
-bars are fixed: no other net may come near them. Nets still in conflict after the last round
-raise RouteError naming them; nothing partial is returned.
-"""
+# ---------------------------------------------------------------------------------------------
+# gridroute.py: negotiated grid router in Metal1, GatPoly and Metal2
+# ---------------------------------------------------------------------------------------------
+# A net in Metal1 that runs from the NMOS to the PMOS row cuts the channel; another net crosses
+# it in GatPoly underneath, which a channel router with Metal1 trunks cannot do. Nets that come
+# nearer each other than a layer's pitch pay more for that room, and more each round
+# (negotiated congestion). Nets still in conflict after the last round raise RouteError;
+# nothing partial is returned.
 import heapq
 import math
 from collections import defaultdict
 from dataclasses import dataclass, field
 
 from vosum import template as T
-from vosum.drawing import Drawing
+from vosum.drawing import NM_PER_UM, Drawing, nm, region
 from vosum.router import RouteError
 from vosum.rules import R
-from vosum.template import snap
 
 M1 = "m1"
 POLY = "poly"
@@ -34,13 +28,12 @@ PAD = R.Cnt_a + 2 * R.Cnt_d                                   # poly pad of a co
 PAD_POLY = PAD / 2 + R.Gat_b + R.Gat_a / 2                    # pad to another net's poly wire
 PAD_PAD = PAD + R.Gat_b                                       # pad to another net's pad
 COST = {M1: 1.0, POLY: 3.0, M2: 2.0, "cont": 4.0, "via1": 3.0}   # per um, and per cut
-ITERATIONS = 200         # bound on negotiation rounds
-HIST = 0.5               # history cost added to a node each round it is fought over
-PFAC_GROWTH = 1.2        # the price of sharing grows this much each round, up to PFAC_MAX
-PFAC_MAX = 1000.0
-WIDEN = 4                # columns a pin bar may grow each way for its Via1 sites
-AVOID = 20.0             # starting history cost of a node to avoid
-DBU = 1000.0             # nm per um, for the KLayout regions of the drawing
+ITERATIONS = 200            # bound on negotiation rounds
+HISTORY_STEP = 0.5          # history cost added to a node each round it is fought over
+SHARE_PRICE_GROWTH = 1.2    # the price of sharing grows this much each round, up to SHARE_PRICE_MAX
+SHARE_PRICE_MAX = 1000.0
+WIDEN = 4                   # columns a pin bar may grow each way for its Via1 sites
+AVOID = 20.0                # starting history cost of a node to avoid
 
 
 @dataclass(frozen=True)
@@ -103,7 +96,7 @@ class _State:
         self.use = defaultdict(set)          # node -> nets routed through it
         self.pads = defaultdict(set)         # (col, row) -> nets with a contact there
         self.vias = defaultdict(set)         # (col, row) -> nets with a Via1 there
-        self.hist = defaultdict(float)       # node -> history cost
+        self.history = defaultdict(float)       # node -> history cost
         xs = grid.xs
         within = lambda d: [[j for j in range(len(xs)) if abs(xs[j] - xs[i]) < d - 1e-9] for i in range(len(xs))]
         self.near = {layer: within(PITCH[layer]) for layer in (M1, POLY, M2)}
@@ -130,13 +123,13 @@ class _State:
                 routed |= self.vias.get((j, r), set())
         return fixed, routed
 
-    def node_cost(self, node, net, pfac):
+    def node_cost(self, node, net, share_price):
         fixed, routed = self.holders(node)
         if fixed - {net}:
             return None
-        return (1.0 + self.hist[node]) * (1.0 + pfac * len(routed - {net}))
+        return (1.0 + self.history[node]) * (1.0 + share_price * len(routed - {net}))
 
-    def cut_cost(self, kind, c, r, net, pfac):
+    def cut_cost(self, kind, c, r, net, share_price):
         """A contact (kind "cont") or Via1 (kind "via1") at column c, row r, or None."""
         g = self.g
         others = set()
@@ -159,7 +152,7 @@ class _State:
                 if self.fixed.get(n, net) != net:
                     return None
                 others |= self.use.get(n, set())
-        return COST[kind] * (1.0 + pfac * len(others - {net}))
+        return COST[kind] * (1.0 + share_price * len(others - {net}))
 
 
 def _neighbours(g, node):
@@ -183,7 +176,7 @@ def _neighbours(g, node):
         yield (M1, c, r), 0.0, "via1"
 
 
-def _search(st, net, sources, targets, pfac):
+def _search(st, net, sources, targets, share_price):
     """Cheapest path (Dijkstra) from any source node to any target node, or None. A Metal1
     node entered through a contact may not leave through a Via1, nor the other way round: a
     contact and a Via1 stacked on one node leave a Metal1 island under M1.d."""
@@ -207,11 +200,11 @@ def _search(st, net, sources, targets, pfac):
         for nxt, step, cut in _neighbours(g, node):
             if cut and came and cut != came:
                 continue
-            k = st.node_cost(nxt, net, pfac)
+            k = st.node_cost(nxt, net, share_price)
             if k is None:
                 continue
             if cut:
-                c = st.cut_cost(cut, node[1], node[2], net, pfac)
+                c = st.cut_cost(cut, node[1], node[2], net, share_price)
                 if c is None:
                     continue
                 nd = d + c
@@ -242,7 +235,7 @@ def route(grid):
     nets = sorted(by_net, key=lambda n: (len(by_net[n]), n))
     st = _State(grid)
     for n in grid.avoid:
-        st.hist[n] = AVOID
+        st.history[n] = AVOID
     fixed_nodes = defaultdict(list)
     for net, nodes in by_net.items():
         fixed_nodes[net].extend(nodes)
@@ -256,7 +249,7 @@ def route(grid):
     for n, net in grid.obstacles.items():
         st.fixed.setdefault(n, net)
     routes = {}
-    pfac = 0.5
+    share_price = 0.5
     for it in range(1, ITERATIONS + 1):
         for net in nets:
             _unroute(st, net, routes)
@@ -267,7 +260,7 @@ def route(grid):
             for grp in groups[1:]:
                 if set(grp) & nodes:
                     continue
-                path = _search(st, net, sorted(nodes), grp, pfac)
+                path = _search(st, net, sorted(nodes), grp, share_price)
                 if path is None:
                     raise RouteError(f"{grid.name}: no way at all to join {net}'s terminal {grp[0]}")
                 edges.update(zip(path, path[1:]))
@@ -284,8 +277,8 @@ def route(grid):
             return Routed(grid, drawing, {n: v[0] for n, v in routes.items()},
                           {n: v[1] for n, v in routes.items()}, bars, it)
         for node in bad:
-            st.hist[node] += HIST
-        pfac = min(PFAC_MAX, pfac * PFAC_GROWTH)
+            st.history[node] += HISTORY_STEP
+        share_price = min(SHARE_PRICE_MAX, share_price * SHARE_PRICE_GROWTH)
     nets_bad = sorted({n for node in bad for n in st.use.get(node, ())})
     raise RouteError(f"{grid.name}: nets {nets_bad} still share room after {ITERATIONS} rounds")
 
@@ -379,18 +372,10 @@ def _conflicts(st, routes):
     return bad
 
 
-def _region(rects):
-    import klayout.db as kdb
-    reg = kdb.Region()
-    for r in rects:
-        reg.insert(kdb.Box(round(r.x0 * DBU), round(r.y0 * DBU), round(r.x1 * DBU), round(r.y1 * DBU)))
-    return reg.merged()
-
-
 def _close(reg, gap):
     """The union with every notch and gap under `gap` filled (a morphological closing), so one
     net's shapes never face each other closer than the rule."""
-    half = int(round(gap * DBU / 2)) - 1
+    half = nm(gap / 2) - 1
     return reg.sized(half, half, 2).sized(-half, -half, 2).merged()
 
 
@@ -401,7 +386,7 @@ def _boxes(reg):
         if not poly.is_box():
             raise RouteError(f"a routed shape is no rectangle: {poly}")
         b = poly.bbox()
-        out.append((b.left / DBU, b.bottom / DBU, b.right / DBU, b.top / DBU))
+        out.append((b.left / NM_PER_UM, b.bottom / NM_PER_UM, b.right / NM_PER_UM, b.top / NM_PER_UM))
     return out
 
 
@@ -409,7 +394,7 @@ def _grow(reg, others, area, gap):
     """Islands of reg under `area` grown (in y first, then in x) into room that keeps `gap`
     from others; an island with no such room raises."""
     import klayout.db as kdb
-    need = area * DBU * DBU
+    need = area * NM_PER_UM * NM_PER_UM
     out = kdb.Region()
     for poly in reg.each():
         if poly.area() >= need - 1e-6:
@@ -422,13 +407,13 @@ def _grow(reg, others, area, gap):
                  (dx // 2, 0, dx - dx // 2, 0), (dx, 0, 0, 0), (0, 0, dx, 0)]
         for l, lo, r, hi in tries:
             box = kdb.Box(b.left - l, b.bottom - lo, b.right + r, b.top + hi)
-            probe = kdb.Region(box).sized(int(round(gap * DBU)) - 1, int(round(gap * DBU)) - 1, 2)
+            probe = kdb.Region(box).sized(nm(gap) - 1, nm(gap) - 1, 2)
             if (probe & others).is_empty():
                 out.insert(poly)
                 out.insert(box)
                 break
         else:
-            raise RouteError(f"a Metal1 island at ({b.left / DBU}, {b.bottom / DBU}) is under M1.d "
+            raise RouteError(f"a Metal1 island at ({b.left / NM_PER_UM}, {b.bottom / NM_PER_UM}) is under M1.d "
                              f"and has no room to grow")
     return out.merged()
 
@@ -444,7 +429,7 @@ def _draw(grid, done):
         for layer, gap in (("Metal1", R.M1_b), ("GatPoly", R.Gat_b), ("Metal2", R.Mn_b)):
             mine = [r for lay, r in raw.rects_by_net.get(net, []) if lay == layer]
             if mine:
-                closed[(net, layer)] = _close(_region(mine + fixed.get((net, layer), [])), gap)
+                closed[(net, layer)] = _close(region(mine + fixed.get((net, layer), [])), gap)
     d = Drawing()
     bars = {}
     for net in sorted(done):
@@ -454,7 +439,7 @@ def _draw(grid, done):
             if reg is None:
                 continue
             if area is not None:
-                others = _region([r for (n, lay), rs in fixed.items() if n != net and lay == layer for r in rs])
+                others = region([r for (n, lay), rs in fixed.items() if n != net and lay == layer for r in rs])
                 for (n, lay), rg in closed.items():
                     if n != net and lay == layer:
                         others += rg

@@ -1,19 +1,12 @@
-"""Channel router: Metal1 trunks on horizontal tracks, Metal1 branches to terminals on the
-channel's top and bottom edges, Metal2 (on the template's grid) where Metal1 cannot pass.
-
-Two kinds of terminal: a Metal1 one (a source/drain column) comes into the channel as a Metal1
-branch; a GatPoly one (a gate) comes in as poly, which passes under every trunk, and meets its
-net's trunk with a Cont on a poly pad. So only source/drain branches constrain the tracks.
-
-Left-edge track assignment with a vertical constraint graph and doglegs (each net is split into
-subnets between consecutive terminals). Branches and trunks are both Metal1, so the constraint
-graph is the two-layer one made single-layer: at a top terminal's column every other net's
-Metal1 must lie below the terminal's own trunks (its branch comes down through the channel),
-and at a bottom terminal's column above them. A cycle is broken by moving one terminal's branch
-to Metal2: the terminal comes down (or up) in Metal1 to a short stub of its own, which a Via1
-takes to a Metal2 column of the grid; Via1s land that column on the net's trunks. Fixed order
-throughout; every bound is a count. A net that cannot be routed raises RouteError naming it.
-"""
+# ---------------------------------------------------------------------------------------------
+# router.py: left-edge channel router with doglegs and Metal2 escapes
+# ---------------------------------------------------------------------------------------------
+# A gate terminal comes into the channel in GatPoly, which passes under every trunk, and meets
+# its trunk with a Cont on a poly pad; so only source/drain branches constrain the tracks.
+# Branches and trunks are both Metal1, so at a top terminal's column every other net's Metal1
+# lies below the terminal's own trunks, and at a bottom terminal's column above them. A cycle
+# of these constraints is broken by taking one terminal's branch to a Metal2 grid column
+# through a Via1 on a stub of its own.
 from collections import defaultdict
 from dataclasses import dataclass, field
 
@@ -22,13 +15,12 @@ import networkx as nx
 from vosum import template as T
 from vosum.drawing import Drawing
 from vosum.rules import R
-from vosum.template import snap
 
-W = R.M1_a                    # trunk and branch width
-S = R.M1_b                    # Metal1 spacing
-PAD_W = T.V1_PAD_W            # Via1 landing along a track
-PAD_H = T.V1_PAD_H
-M2W = T.M2_W
+WIRE = R.M1_a                # trunk and branch width
+SPACE = R.M1_b               # Metal1 spacing
+PAD_WIDTH = T.V1_PAD_W       # Via1 landing along a track
+PAD_HEIGHT = T.V1_PAD_H
+METAL2_WIDTH = T.M2_W
 SIDES = ("top", "bottom")
 
 
@@ -66,9 +58,9 @@ class Channel:
         if sorted(ts) != ts:
             raise RouteError(f"{self.name}: tracks must be ascending")
         for a, b in zip(ts, ts[1:]):
-            if b - a < PAD_H + S - 1e-9:
+            if b - a < PAD_HEIGHT + SPACE - 1e-9:
                 raise RouteError(f"{self.name}: tracks {a} and {b} are closer than a Via1 landing allows")
-        if ts[0] - PAD_H / 2 - S < self.y_bottom - 1e-9 or ts[-1] + PAD_H / 2 + S > self.y_top + 1e-9:
+        if ts[0] - PAD_HEIGHT / 2 - SPACE < self.y_bottom - 1e-9 or ts[-1] + PAD_HEIGHT / 2 + SPACE > self.y_top + 1e-9:
             raise RouteError(f"{self.name}: the edge tracks leave no M1.b to the terminals' ends")
         for t in self.terminals:
             if t.side not in SIDES or t.kind not in KINDS:
@@ -78,7 +70,7 @@ class Channel:
                 row = sorted((t for t in self.terminals if t.side == side and t.kind == kind),
                              key=lambda t: t.x)
                 for a, b in zip(row, row[1:]):
-                    pitch = W + S if kind == "m1" else _poly_pitch(a, b)
+                    pitch = WIRE + SPACE if kind == "m1" else _poly_pitch(a, b)
                     if b.x - a.x < pitch - 1e-9 and (a.net != b.net or kind == "poly"):
                         raise RouteError(f"{self.name}: {side} {kind} terminals {a.net} at {a.x} and "
                                          f"{b.net} at {b.x} are closer than {pitch}")
@@ -102,17 +94,17 @@ class Subnet:
     def metal(self):
         """x range of the trunk's own Metal1: M1.c1 past a gate Cont at an end."""
         polys = {t.x for t in self.terms if t.kind == "poly"}
-        half = lambda x: CONT_END if x in polys else W / 2
+        half = lambda x: CONT_END if x in polys else WIRE / 2
         lo, hi = self.xl - half(self.xl), self.xr + half(self.xr)
         for x2 in self.vias:
-            lo, hi = min(lo, x2 - W / 2), max(hi, x2 + W / 2)
+            lo, hi = min(lo, x2 - WIRE / 2), max(hi, x2 + WIRE / 2)
         return lo, hi
 
     def extent(self):
         """x range of all its Metal1, Via1 landings included."""
         lo, hi = self.metal()
         for x2 in self.vias:
-            lo, hi = min(lo, x2 - PAD_W / 2), max(hi, x2 + PAD_W / 2)
+            lo, hi = min(lo, x2 - PAD_WIDTH / 2), max(hi, x2 + PAD_WIDTH / 2)
         return lo, hi
 
 
@@ -161,9 +153,9 @@ def _trunks(terminals):
 
 
 def _near(x, s):
-    """A Metal1 column of width W at x comes within M1.b of subnet s's Metal1."""
+    """A Metal1 column of width WIRE at x comes within M1.b of subnet s's Metal1."""
     lo, hi = s.extent()
-    return lo - W / 2 - S < x < hi + W / 2 + S
+    return lo - WIRE / 2 - SPACE < x < hi + WIRE / 2 + SPACE
 
 
 def _constraints(subs, terminals, m2):
@@ -217,9 +209,9 @@ def _to_metal2(ch, subs, t, used):
     own = _own(subs, t)
     lo = min(s.xl for s in own)
     hi = max(s.xr for s in own)
-    k0 = int((min(lo, t.x) - T.M2_OFFSET) // T.M2_PITCH) - 2
-    k1 = int((max(hi, t.x) - T.M2_OFFSET) // T.M2_PITCH) + 3
-    cols = [snap(T.M2_OFFSET + k * T.M2_PITCH) for k in range(k0, k1)]
+    k0 = T.m2_index(min(lo, t.x)) - 2
+    k1 = T.m2_index(max(hi, t.x)) + 3
+    cols = [T.m2_column(k) for k in range(k0, k1)]
     free = [c for c in cols if c not in used and all(abs(c - b) > 1e-6 for b in ch.m2_blocked)]
     if not free:
         raise RouteError(f"{ch.name}: no free Metal2 column for net {t.net} at x={t.x}")
@@ -232,7 +224,7 @@ def _to_metal2(ch, subs, t, used):
 
 def _overlap(a, b):
     (lo, hi), (lo2, hi2) = a.extent(), b.extent()
-    return a.net != b.net and lo < hi2 + S and lo2 < hi + S
+    return a.net != b.net and lo < hi2 + SPACE and lo2 < hi + SPACE
 
 
 def _bad_cycle(g, subs):
@@ -361,7 +353,7 @@ def _assign(ch, subs, g):
                                       for p in dag.predecessors(n)):
                     continue
                 ext = [(s.extent(), s.net) for s in groups[n]]
-                if any(net != n2 and lo < hi2 + S and lo2 < hi + S
+                if any(net != n2 and lo < hi2 + SPACE and lo2 < hi + SPACE
                        for (lo, hi), net in ext for lo2, hi2, n2 in row):
                     continue
                 for s in groups[n]:
@@ -378,7 +370,7 @@ def _assign(ch, subs, g):
 def _draw(ch, subs, terminals, m2):
     d = Drawing()
     ys = ch.tracks
-    hw = W / 2
+    hw = WIRE / 2
     trunks = defaultdict(list)
     for s in subs:
         lo, hi = s.metal()
@@ -392,16 +384,16 @@ def _draw(ch, subs, terminals, m2):
         for y in vias:
             # the landing runs on to a branch of its own net that is nearer than M1.b, so no
             # notch is left between them
-            lo, hi = x2 - PAD_W / 2, x2 + PAD_W / 2
+            lo, hi = x2 - PAD_WIDTH / 2, x2 + PAD_WIDTH / 2
             for u in terminals:
-                if u.net == t.net and u.kind == "m1" and lo - S - hw < u.x < hi + S + hw:
+                if u.net == t.net and u.kind == "m1" and lo - SPACE - hw < u.x < hi + SPACE + hw:
                     lo, hi = min(lo, u.x - hw), max(hi, u.x + hw)
-            d.box("Metal1", lo, y - PAD_H / 2, hi, y + PAD_H / 2)
+            d.box("Metal1", lo, y - PAD_HEIGHT / 2, hi, y + PAD_HEIGHT / 2)
             d.box("Via1", x2 - R.V1_a / 2, y - R.V1_a / 2, x2 + R.V1_a / 2, y + R.V1_a / 2)
         # endcaps M2.c1 past the end vias, and at least M2.d of area
         lo2, hi2 = vias[0] - R.V1_a / 2 - R.M2_c1, vias[-1] + R.V1_a / 2 + R.M2_c1
-        short = max(0.0, R.Mn_d / M2W - (hi2 - lo2))
-        d.box("Metal2", x2 - M2W / 2, lo2 - short / 2, x2 + M2W / 2, hi2 + short / 2)
+        short = max(0.0, R.Mn_d / METAL2_WIDTH - (hi2 - lo2))
+        d.box("Metal2", x2 - METAL2_WIDTH / 2, lo2 - short / 2, x2 + METAL2_WIDTH / 2, hi2 + short / 2)
     # Metal1 branches from the channel edges to the terminals' trunks or stubs; gates in GatPoly
     for t in terminals:
         if t.kind == "poly":

@@ -1,8 +1,8 @@
-"""Rule table: the kit's DRC values under the deck's own names, and the kit's layer numbers.
-
-Values are read from the kit's deck (sg13g2_tech_default.json, key drc_rules); RULES below is the
-committed copy that the generators use, and a test compares it with the kit's file.
-"""
+# ---------------------------------------------------------------------------------------------
+# rules.py: the kit's DRC values and layer numbers
+# ---------------------------------------------------------------------------------------------
+# RULES is the committed copy of the kit's deck values (sg13g2_tech_default.json, key
+# drc_rules); tests/test_rules.py compares it with the kit's file.
 import json
 import os
 import re

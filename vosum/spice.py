@@ -1,5 +1,7 @@
-"""CDL to an ngspice deck: the kit's MOS models are subcircuits, so an M line becomes an X line
-(CDL's m=1 and ng dropped where they are 1), and each .SUBCKT is kept as it is."""
+# ---------------------------------------------------------------------------------------------
+# spice.py: CDL to an ngspice deck
+# ---------------------------------------------------------------------------------------------
+# The kit's MOS models are subcircuits, so an M line becomes an X line.
 import re
 from pathlib import Path
 

@@ -1,8 +1,8 @@
-"""Every template number of the vosum row cells, in one place, each with its reason.
-
-All lengths in um. Rule values come from vosum.rules; a number here that breaks a rule is
-caught by tests/test_template.py.
-"""
+# ---------------------------------------------------------------------------------------------
+# template.py: every number of the row-cell template, with its reason
+# ---------------------------------------------------------------------------------------------
+# All lengths are in um. A number here that breaks a rule of vosum.rules fails
+# tests/test_template.py.
 import math
 
 from vosum.rules import R, GRID
@@ -16,8 +16,10 @@ RAIL_W = 0.30          # Metal1 rail width; <= M1.e_w keeps M1.b (not M1.e) as s
 BIAS_W = R.M1_a        # VBN / VBP track width
 VBN_Y = 1 * TRACK      # VBN on track 1
 VBP_Y = 11 * TRACK     # VBP on track 11
+FRAME_NETS = ("VDD", "VSS", "VBN", "VBP")   # rails and bias tracks, in every cell
 
-# Tie strips under both rails, identical in every cell (DR-O1).
+# Tie strips under both rails, identical in every cell, so that rows flipped about a shared
+# rail merge them.
 STRIP_ACT_HALF = 0.15  # strip Activ reaches +-0.15 about the rail centre: Cont + 2 x Cnt.c = 0.30
 STRIP_PSD_HALF = 0.18  # ptap pSD +-0.18: encloses the strip (pSD.c1) and sits 0.03 below ntap (pSD.d1)
 STRIP_PSD_OVER = 0.07  # ptap pSD runs 0.07 past each cell side, so abutted cells' pSD overlap
@@ -31,6 +33,10 @@ PSD_Y0 = NWELL_Y0      # pSD over the PMOS band starts at the well edge
 PSD_TOP = H - STRIP_PSD_HALF   # stops 0.03 below the ntap strip (pSD.d1); PMOS sources butt through
 PSD_X_OVER = STRIP_PSD_OVER
 
+# First device Activ from the cell side: half of Act.b, so that abutted cells keep Act.b, and
+# one grid step more.
+ACT_X0 = R.Act_b / 2 + GRID
+
 # Device bands (Activ that carries contacts). A source Activ may run outside its band to its strip.
 # The lowest contact's Metal1 (endcap M1.c1) keeps M1.b from the VBN track:
 NACT_LO = VBN_Y + BIAS_W / 2 + R.M1_b + R.M1_c1 - R.Cnt_c   # 0.66
@@ -38,9 +44,10 @@ NACT_HI = NWELL_Y0 - R.NW_d                                   # 2.04: NW.d; also
 PACT_LO = NWELL_Y0 + R.NW_c                                   # 2.66: NW.c; pSD.i to PFET gates
 PACT_HI = H - NACT_LO                                         # 4.38, mirror of NACT_LO
 
-# Metal2 grid: vertical tracks at x = M2_OFFSET + k * M2_PITCH, equal to the block flow's make_tracks.
+# Metal2 grid: vertical tracks at x = M2_OFFSET + k * M2_PITCH, half a site in from each site's
+# edge, so that a cell placed on any site offers the block router its Metal2 on whole tracks.
 M2_PITCH = SITE_W
-M2_OFFSET = 0.24
+M2_OFFSET = SITE_W / 2
 M2_W = R.Mn_a
 
 # Via1 landing on a bias track: Via1 with V1.c on the long sides and V1.c1 endcaps; the pad is
@@ -51,7 +58,8 @@ V1_PAD_H = R.V1_a + 2 * R.V1_c        # 0.21 across it
 VBN_PAD_Y0 = RAIL_W / 2 + R.M1_b      # 0.33: pad bottom, M1.b above VSS
 VBP_PAD_Y1 = H - VBN_PAD_Y0           # mirror
 
-# Signal pins: each holds at least two on-grid Via1 sites (DR-O5).
+# Signal pins: each holds Via1 sites on at least two Metal2 grid columns, so the block router
+# has a second way in when one column is taken.
 MIN_ACCESS_POINTS = 2
 
 
@@ -70,12 +78,26 @@ def count_fit(length, item, space):
     return max(0, math.floor((length - item) / (item + space) + 1e-6) + 1) if length >= item - 1e-9 else 0
 
 
+def m2_column(k):
+    """x of Metal2 grid column k (column 0 is the first in the cell)."""
+    return snap(M2_OFFSET + k * M2_PITCH)
+
+
+def m2_index(x):
+    """Last Metal2 grid column at or left of x (a float a hair under a column counts as on it)."""
+    return math.floor((x - M2_OFFSET) / M2_PITCH + 1e-6)
+
+
+def on_m2_grid(x):
+    return abs(m2_column(m2_index(x)) - x) < 1e-6
+
+
 def m2_columns(lo, hi):
     """Metal2 grid columns whose Via1 landing (V1_PAD_W wide) fits between x = lo and hi."""
-    k = math.floor((lo - M2_OFFSET) / M2_PITCH)
+    k = m2_index(lo)
     out = []
     while True:
-        c = snap(M2_OFFSET + k * M2_PITCH)
+        c = m2_column(k)
         if c + V1_PAD_W / 2 > hi + 1e-9:
             return out
         if c - V1_PAD_W / 2 >= lo - 1e-9:

@@ -1,10 +1,9 @@
-"""BIAS generator: placement of cells/BIAS/BIAS.cdl; the channel router wires it.
-
-Left column: MND (bottom) under MPR (top), their VBN drains on one column. Right column: MNR
-(bottom) under MPD (top), their VBP drains on one column. MPR's gate takes VSS from MND's
-source; MNR's gate takes VDD from MPD's source. Vertical Metal2 straps on VBN and VBP run edge
-to edge, so stacked BIAS cells join rows (DR-O2).
-"""
+# ---------------------------------------------------------------------------------------------
+# BIAS.py: placement of the row's bias generator
+# ---------------------------------------------------------------------------------------------
+# MND sits under MPR with their VBN drains on one column, MNR under MPD with their VBP drains
+# on another; the channel router wires the rest. The Metal2 straps on VBN and VBP run edge to
+# edge, so BIAS cells stacked in one column join the bias tracks of their rows.
 from vosum import template as T
 from vosum.cell import Cell, nmos_y, pmos_y, sites_for
 from vosum.devices import mos
@@ -13,11 +12,11 @@ from vosum.template import snap
 
 
 def build():
-    x_mpr = snap(R.Act_b / 2 + 0.005)
+    x_mpr = snap(T.ACT_X0)
     # MND's drain column sits under MPR's drain column
-    d_mpr = mos("pmos", 0.15, 0.70).sd_metal[1]
-    d_mnd = mos("nmos", 0.15, 0.13).sd_metal[1]
-    x_mnd = snap(x_mpr + d_mpr.x0 - d_mnd.x0)
+    mpr_drain = mos("pmos", 0.15, 0.70).sd_metal[1]
+    mnd_drain = mos("nmos", 0.15, 0.13).sd_metal[1]
+    x_mnd = snap(x_mpr + mpr_drain.x0 - mnd_drain.x0)
     right = max(x_mpr + mos("pmos", 0.15, 0.70).channel.x1, x_mnd + mos("nmos", 0.15, 0.13).channel.x1)
     x_r = snap(right + R.Act_b)
     c = Cell("BIAS", sites_for(x_r + mos("nmos", 0.15, 2.00).channel.x1))
@@ -32,19 +31,19 @@ def build():
             tied=(1,), bare=(1,), head=False)
 
     # the drains reach their bias tracks; Metal2 straps land there on the grid column nearest
-    hb = T.BIAS_W / 2
-    dn, dp = mnd.sd_metal[1], mpd.sd_metal[0]
-    c.m1(dn.x0, T.VBN_Y - hb, dn.x1, dn.y1)
-    c.m1(dp.x0, dp.y0, dp.x1, T.VBP_Y + hb)
-    xn = _grid_near(dn.cx, below=True)
-    xp = _grid_near(dp.cx, below=False)
-    pn = c.via1_pad("VBN", xn, T.VBN_PAD_Y0)
-    pp = c.via1_pad("VBP", xp, T.VBP_PAD_Y1 - T.V1_PAD_H)
+    half_track = T.BIAS_W / 2
+    vbn_drain, vbp_drain = mnd.sd_metal[1], mpd.sd_metal[0]
+    c.m1(vbn_drain.x0, T.VBN_Y - half_track, vbn_drain.x1, vbn_drain.y1)
+    c.m1(vbp_drain.x0, vbp_drain.y0, vbp_drain.x1, T.VBP_Y + half_track)
+    vbn_column = _grid_near(vbn_drain.cx, below=True)
+    vbp_column = _grid_near(vbp_drain.cx, below=False)
+    vbn_pad = c.via1_pad("VBN", vbn_column, T.VBN_PAD_Y0)
+    vbp_pad = c.via1_pad("VBP", vbp_column, T.VBP_PAD_Y1 - T.V1_PAD_H)
     # each landing pad joins its drain column in full, leaving no notch between them
-    c.m1(min(pn.x0, dn.x0), pn.y0, max(pn.x1, dn.x1), pn.y1)
-    c.m1(min(pp.x0, dp.x0), pp.y0, max(pp.x1, dp.x1), pp.y1)
-    c.m2_strap("VBN", xn)
-    c.m2_strap("VBP", xp)
+    c.m1(min(vbn_pad.x0, vbn_drain.x0), vbn_pad.y0, max(vbn_pad.x1, vbn_drain.x1), vbn_pad.y1)
+    c.m1(min(vbp_pad.x0, vbp_drain.x0), vbp_pad.y0, max(vbp_pad.x1, vbp_drain.x1), vbp_pad.y1)
+    c.m2_strap("VBN", vbn_column)
+    c.m2_strap("VBP", vbp_column)
 
     # MPR's long gate comes down at its left end, clear of MND's gate below it
     neck = snap(mpr.gates[0].x0 + R.Gat_a / 2)
@@ -54,6 +53,4 @@ def build():
 
 
 def _grid_near(x, below):
-    k = (x - T.M2_OFFSET) / T.M2_PITCH
-    k = int(k) if below else int(k) + 1
-    return snap(T.M2_OFFSET + k * T.M2_PITCH)
+    return T.m2_column(T.m2_index(x) + (0 if below else 1))

@@ -48,7 +48,7 @@ MN8 CIN CI VSS VSS sg13_lv_nmos m=1 w=0.2u l=0.13u ng=1
 MP8 CIN CI VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
 MN16 BN B VSS VSS sg13_lv_nmos m=1 w=0.2u l=0.13u ng=1
 MP11 BN B VDD VDD sg13_lv_pmos m=1 w=0.4u l=0.13u ng=1
-* inverted-sum pass network onto SI: A = 1 -> SI = NA = (CI ? BN : CO); A = 0 -> SI = NB = (CI ? CO : BN)
+* inverted-sum pass network onto SI
 MN9 SI A NA VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MN10 NA CI BN VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1
 MN11 NA CIN CARRY VSS sg13_lv_nmos m=1 w=0.3u l=0.13u ng=1

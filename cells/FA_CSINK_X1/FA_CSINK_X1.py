@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------------------------
 # Device sizes are read from FA_CSINK_X1.cdl; this file holds only the order of the devices on
 # their strips. The grid router (Metal1, GatPoly, Metal2) wires them.
+from vosum import template as T
 from vosum.cdl import read_cdl
 from vosum.cell import ROOT, Cell, CellError, device, nmos_y, pmos_y, sites_for
 from vosum.devices import chain, sd_gap
@@ -55,7 +56,7 @@ def build():
     sizes = {d.name: (snap(d.w / d.nf), d.l) for d in sub.devices}
     # one gate-to-contact gap on every strip, so that gates of one net line up across the rows
     gap = max(sd_gap(w, l) for w, l in sizes.values())
-    x = snap(R.Act_b / 2 + 0.005)
+    x = snap(T.ACT_X0)
     plan = []
     for nseg, pseg in SEGMENTS:
         extent = 0.0

@@ -1,6 +1,7 @@
-// FA_CSINK_X1: full adder, BBL-PT with a current-sink inverter level restorer.
-// Functional model (no timing yet: delays come with the Liberty tables).
-// VBN and VBP are bias inputs with no logic function.
+// ---------------------------------------------------------------------------------------------
+// FA_CSINK_X1.v: functional model of the current-sink BBL-PT adder
+// ---------------------------------------------------------------------------------------------
+// No timing yet; delays come with the Liberty tables. VBN and VBP have no logic function.
 module FA_CSINK_X1 (A, B, CI, S, CO, VDD, VSS, VBN, VBP);
   input A, B, CI;
   output S, CO;

@@ -1,4 +1,6 @@
-* FILL: one site of rails, tie strips (no contacts) and bias tracks; no device.
+* ---------------------------------------------------------------------------------------------
+* FILL.cdl: one site of rails and tracks, no device
+* ---------------------------------------------------------------------------------------------
 .SUBCKT FILL VDD VSS VBN VBP
 *.PININFO VDD:B VSS:B VBN:B VBP:B
 .ENDS

@@ -1,6 +1,8 @@
-"""FILL generator: one site of the template frame; its tie strips carry no contacts."""
+# ---------------------------------------------------------------------------------------------
+# FILL.py: one site of the frame, tie strips without contacts
+# ---------------------------------------------------------------------------------------------
 from vosum.cell import Cell
 
 
 def build():
-    return Cell("FILL", 1, klass="CORE SPACER", strip_contacts=False)
+    return Cell("FILL", 1, lef_class="CORE SPACER", strip_contacts=False)
