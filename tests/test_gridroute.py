@@ -1,11 +1,15 @@
 # ---------------------------------------------------------------------------------------------
 # test_gridroute.py: grid router on small grids
 # ---------------------------------------------------------------------------------------------
+import math
+
 import networkx as nx
 import pytest
 
 from vosum import gridroute as G
+from vosum.drawing import region
 from vosum.router import RouteError
+from vosum.rules import R
 
 XS = [round(0.3 + 0.57 * i, 3) for i in range(8)]      # two nets' wires at M1 pitch apart
 YS = [round(0.42 * k, 3) for k in range(3, 8)]
@@ -80,3 +84,54 @@ def test_no_room_raises():
     grid = G.Grid(xs, YS[:2], pins, pad_rows=set(), name="tight")
     with pytest.raises(RouteError):
         G.route(grid)
+
+
+# -- same-net cuts: Cnt.b and V1.b ---------------------------------------------------------
+
+def _cut_gaps(drawing, layer, size):
+    """Edge-to-edge distance of every pair of cuts on layer."""
+    cuts = drawing.on(layer)
+    return [math.hypot(max(0.0, abs(a.cx - b.cx) - size), max(0.0, abs(a.cy - b.cy) - size))
+            for i, a in enumerate(cuts) for b in cuts[i + 1:]]
+
+
+def _one_piece(drawing, layer):
+    return region(drawing.on(layer)).count() == 1
+
+
+def test_same_net_contacts_keep_cnt_b():
+    # two contacts of A on one row, 0.12 um apart: one is left out, and A's Metal1 and
+    # GatPoly stay one piece each over the one that is drawn
+    xs, ys = [0.3, 0.42], [1.26]
+    grid = G.Grid(xs, ys, [], name="close_contacts")
+    m1 = [(G.M1, 0, 0), (G.M1, 1, 0)]
+    poly = [(G.POLY, 0, 0), (G.POLY, 1, 0)]
+    done = {"A": (set(m1 + poly), {(m1[0], poly[0]), (m1[1], poly[1]), (m1[0], m1[1]), (poly[0], poly[1])})}
+    drawing, _ = G._draw(grid, done)
+    assert len(drawing.on("Cont")) == 1
+    assert all(gap >= R.Cnt_b - 1e-9 for gap in _cut_gaps(drawing, "Cont", R.Cnt_a))
+    assert _one_piece(drawing, "Metal1") and _one_piece(drawing, "GatPoly")
+
+
+def test_same_net_contacts_apart_are_both_drawn():
+    # just past Cnt.b (centres Cnt.a + Cnt.b apart) both contacts stay
+    xs, ys = [0.3, round(0.3 + R.Cnt_a + R.Cnt_b, 3)], [1.26]
+    grid = G.Grid(xs, ys, [], name="apart_contacts")
+    m1 = [(G.M1, 0, 0), (G.M1, 1, 0)]
+    poly = [(G.POLY, 0, 0), (G.POLY, 1, 0)]
+    done = {"A": (set(m1 + poly), {(m1[0], poly[0]), (m1[1], poly[1]), (m1[0], m1[1]), (poly[0], poly[1])})}
+    drawing, _ = G._draw(grid, done)
+    assert len(drawing.on("Cont")) == 2
+
+
+def test_same_net_vias_keep_v1_b():
+    # two Via1 of A on one Metal2 column, rows 0.40 um apart (under V1.a + V1.b = 0.41)
+    xs, ys = [0.24], [1.26, 1.66]
+    grid = G.Grid(xs, ys, [], m2_cols=frozenset({0}), name="close_vias")
+    m1 = [(G.M1, 0, 0), (G.M1, 0, 1)]
+    m2 = [(G.M2, 0, 0), (G.M2, 0, 1)]
+    done = {"A": (set(m1 + m2), {(m1[0], m2[0]), (m1[1], m2[1]), (m2[0], m2[1]), (m1[0], m1[1])})}
+    drawing, _ = G._draw(grid, done)
+    assert len(drawing.on("Via1")) == 1
+    assert all(gap >= R.V1_b - 1e-9 for gap in _cut_gaps(drawing, "Via1", R.V1_a))
+    assert _one_piece(drawing, "Metal1") and _one_piece(drawing, "Metal2")

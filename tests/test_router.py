@@ -446,3 +446,12 @@ def test_bias_channel(built):
     assert res.m2 == {} and res.drawing.on("Metal2") == [] and res.m2_length == 0
     assert res.tracks_used <= len(res.channel.tracks)
     assert check_cell(c) == ([], [])
+
+
+def test_span_counts_empty_tracks_between():
+    # gate_column's trunks sit on its lowest and highest track: its span is 3, and a channel
+    # of 2 tracks does not hold it
+    c = by_name("gate_column")
+    assert route(channel(c)).tracks_used == 3
+    with pytest.raises(RouteError):
+        route(channel(dict(c, tracks=2)))

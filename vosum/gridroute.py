@@ -482,10 +482,12 @@ def _draw_raw(grid, done, d):
             h = HALF[layer]
             (_, c0, r0), (_, c1, r1) = sorted([a, b])
             add(net, LAYER[layer], xs[c0] - h, ys[r0] - h, xs[c1] + h, ys[r1] + h)
+        via_kept = _spaced(grid, sorted(vias), R.V1_a, R.V1_b)
         for c, r in vias:
             x, y = xs[c], ys[r]
             add(net, "Metal1", x - T.V1_PAD_W / 2, y - T.V1_PAD_H / 2, x + T.V1_PAD_W / 2, y + T.V1_PAD_H / 2)
-            add(net, "Via1", x - R.V1_a / 2, y - R.V1_a / 2, x + R.V1_a / 2, y + R.V1_a / 2)
+            if (c, r) in via_kept:
+                add(net, "Via1", x - R.V1_a / 2, y - R.V1_a / 2, x + R.V1_a / 2, y + R.V1_a / 2)
         # Metal2: one rectangle per run along a column, M2.c1 past its end vias, M2.d of area
         m2 = defaultdict(list)
         for layer, c, r in nodes:
@@ -496,6 +498,8 @@ def _draw_raw(grid, done, d):
                 lo, hi = ys[run[0]] - M2_END, ys[run[-1]] + M2_END
                 short = max(0.0, R.Mn_d / R.Mn_a - (hi - lo))
                 add(net, "Metal2", xs[c] - HALF[M2], lo - short / 2, xs[c] + HALF[M2], hi + short / 2)
+        cont_kept = _spaced(grid, sorted((c, r) for c, rows in pads.items() for r in set(rows)),
+                            R.Cnt_a, R.Cnt_b)
         for c, rows in pads.items():
             # one pad over contacts of one column on neighbouring rows: no Gat.b notch between
             for run in _runs(sorted(set(rows))):
@@ -503,7 +507,9 @@ def _draw_raw(grid, done, d):
                 add(net, "GatPoly", xs[c] - PAD / 2, y0 - PAD / 2, xs[c] + PAD / 2, y1 + PAD / 2)
                 for r in run:
                     y = ys[r]
-                    add(net, "Cont", xs[c] - R.Cnt_a / 2, y - R.Cnt_a / 2, xs[c] + R.Cnt_a / 2, y + R.Cnt_a / 2)
+                    if (c, r) in cont_kept:
+                        add(net, "Cont", xs[c] - R.Cnt_a / 2, y - R.Cnt_a / 2, xs[c] + R.Cnt_a / 2,
+                            y + R.Cnt_a / 2)
                     add(net, "Metal1", xs[c] - R.Cnt_a / 2, y - R.Cnt_a / 2 - R.M1_c1,
                           xs[c] + R.Cnt_a / 2, y + R.Cnt_a / 2 + R.M1_c1)
         # nodes of the net nearer than its layer's pitch and not joined: fill the gap (no notch)
@@ -519,6 +525,19 @@ def _draw_raw(grid, done, d):
             add(net, "Metal1", xs[c0] - HALF[M1], ys[row] - T.V1_PAD_H / 2,
                 xs[c1] + HALF[M1], ys[row] + T.V1_PAD_H / 2)
             d.bars[net] = d.rects_by_net[net][-1][1]
+
+
+def _spaced(grid, cuts, size, space):
+    """The cuts of one net to draw: a cut nearer than `space` (Cnt.b, V1.b) to one already kept
+    is left out. Its Metal1 and its pad or landing stay, and these merge with the kept cut's,
+    which are nearer than their own spacing rules, so the net stays joined through the kept cut."""
+    kept = []
+    for c, r in cuts:
+        x, y = grid.xs[c], grid.ys[r]
+        if all(math.hypot(max(0.0, abs(x - grid.xs[k]) - size), max(0.0, abs(y - grid.ys[j]) - size))
+               >= space - 1e-9 for k, j in kept):
+            kept.append((c, r))
+    return set(kept)
 
 
 def _runs(rows):

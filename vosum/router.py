@@ -114,7 +114,7 @@ class Result:
     drawing: Drawing
     subnets: list
     m2: dict = field(default_factory=dict)     # terminal -> Metal2 column x, where Metal2 is drawn
-    tracks_used: int = 0
+    tracks_used: int = 0                       # span from the lowest trunk track to the highest
     density: int = 0
     trunks: dict = field(default_factory=dict)  # net -> its Metal1 trunk rectangles
 
@@ -280,7 +280,8 @@ def route(ch, max_m2=None):
         t = _pick(ch, subs, terminals, m2, cands)
         m2[t] = _to_metal2(ch, subs, t, set(m2.values()))
     d, trunks = _draw(ch, subs, terminals, m2)
-    used = len({s.track for s in subs})
+    # the span from the lowest track to the highest, which is what the channel must hold
+    used = max(s.track for s in subs) - min(s.track for s in subs) + 1 if subs else 0
     drawn = {t: x2 for t, x2 in m2.items() if len(_via_tracks(subs, t, x2)) > 1}
     return Result(ch, d, subs, drawn, used, density(terminals), trunks)
 
