@@ -96,7 +96,8 @@ class _State:
         self.use = defaultdict(set)          # node -> nets routed through it
         self.pads = defaultdict(set)         # (col, row) -> nets with a contact there
         self.vias = defaultdict(set)         # (col, row) -> nets with a Via1 there
-        self.history = defaultdict(float)       # node -> history cost
+        self.history = defaultdict(float)    # node -> history cost
+        self.adjacent = {}                   # node -> its moves, filled as searches reach it
         xs = grid.xs
         within = lambda d: [[j for j in range(len(xs)) if abs(xs[j] - xs[i]) < d - 1e-9] for i in range(len(xs))]
         self.near = {layer: within(PITCH[layer]) for layer in (M1, POLY, M2)}
@@ -187,6 +188,8 @@ def _search(st, net, sources, targets, share_price):
     heap = [(0.0, k) for k in start]
     heapq.heapify(heap)
     targets = set(targets)
+    # the state does not change during one search, so each node and cut is priced once
+    node_price, cut_price = {}, {}
     while heap:
         d, key = heapq.heappop(heap)
         if d > dist.get(key, float("inf")):
@@ -197,14 +200,21 @@ def _search(st, net, sources, targets, share_price):
             while path[-1] in prev:
                 path.append(prev[path[-1]])
             return [k[0] for k in path[::-1]]
-        for nxt, step, cut in _neighbours(g, node):
+        if node not in st.adjacent:
+            st.adjacent[node] = list(_neighbours(g, node))
+        for nxt, step, cut in st.adjacent[node]:
             if cut and came and cut != came:
                 continue
-            k = st.node_cost(nxt, net, share_price)
+            if nxt not in node_price:
+                node_price[nxt] = st.node_cost(nxt, net, share_price)
+            k = node_price[nxt]
             if k is None:
                 continue
             if cut:
-                c = st.cut_cost(cut, node[1], node[2], net, share_price)
+                where = (cut, node[1], node[2])
+                if where not in cut_price:
+                    cut_price[where] = st.cut_cost(cut, node[1], node[2], net, share_price)
+                c = cut_price[where]
                 if c is None:
                     continue
                 nd = d + c
