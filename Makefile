@@ -7,11 +7,11 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1
 
-.PHONY: all venv gds reports sizing test pytest signoff pending clean
+.PHONY: all venv gds reports place sizing test pytest signoff pending clean $(CELLS)
 
-SOURCES := $(wildcard vosum/*.py vosum/views/*.py cells/*/*.py cells/*/*.cdl)
+PACKAGE := $(wildcard vosum/*.py vosum/views/*.py)
 
-all: venv build/.cells
+all: venv gds
 
 .venv/done: pyproject.toml
 	python3 -m venv .venv
@@ -20,22 +20,29 @@ all: venv build/.cells
 
 venv: .venv/done
 
-# one build of every cell writes its GDS, its LEF in build/ and the committed LEF
-build/.cells: $(SOURCES) .venv/done
-	$(PY) -m vosum.build all $(CELLS)
-	touch $@
+# one build of a cell writes its GDS, its LEF in build/ and the committed LEF, and the built
+# cell that pytest reads; a cell is rebuilt only when its own sources or the package change
+.SECONDEXPANSION:
+build/cells/%.pickle: cells/$$*/$$*.py cells/$$*/$$*.cdl $(PACKAGE) .venv/done
+	$(PY) -m vosum.build all $*
 
-gds: venv build/.cells
+$(CELLS): %: build/cells/%.pickle
 
-reports: venv
+gds: $(CELLS:%=build/cells/%.pickle)
+
+reports: gds
 	$(PY) -m vosum.cases report
+
+# room between FA_CSINK_X1's device groups: outside CI, about 3 min on 8 cores
+place: venv
+	$(PY) -m vosum.place FA_CSINK_X1 --workers 6 --write
 
 # sizing grid of FA_CSINK_X1 on its extracted wiring: outside CI, about 15 min on 8 cores
 sizing: gds
 	signoff extract signoff/vosum.toml FA_CSINK_X1
 	$(PY) -m vosum.sizing FA_CSINK_X1 --out reports/sizing.md
 
-pytest: venv
+pytest: gds
 	$(PY) -m pytest -q tests
 
 signoff: gds

@@ -138,8 +138,12 @@ The findings follow, in the order of the shared review and then the project's ow
      - CI rebuilds the library several times and would rerun the room search.
      - medium
      - One make target per cell, faults rebuild their own cell, pytest reads ``build/``.
-     - open: ``make`` builds each cell once, but pytest and each layout fault still rebuild
-       FA_CSINK_X1 (the compact generator's issue).
+     - Each cell has its own make target (``make FA_CSINK_X1``) and is rebuilt only when its
+       sources change; the three layout faults build with ``make FA_CSINK_X1``; pytest reads
+       the cells make wrote to ``build/cells/`` and fails on a stale one
+       (``vosum/build.py``, ``load``). One fixture, the off-grid check of
+       ``tests/test_template.py``, builds the cells again. The room search runs outside CI
+       (``make place``), and ``tests/test_placement.py`` builds five fixed perturbations.
    * - R2-4
      - Characterisation needs about 10,100 runs, not 6,000.
      - low

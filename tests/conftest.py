@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# conftest.py: the package on the path, cells built once
+# conftest.py: the package on the path, the cells make built
 # ---------------------------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -18,31 +18,34 @@ def root():
 
 
 @pytest.fixture(scope="session")
-def off_grid():
-    """Rectangles each cell asked for off the drawing grid, before Rect.of snapped them."""
-    return {}
+def built():
+    """Every cell of CELLS as `make` built it into build/cells/; a missing or stale one fails."""
+    from vosum.build import load
+    return {name: load(name) for name in CELLS}
 
 
 @pytest.fixture(scope="session")
-def built(off_grid):
-    """Every cell of CELLS from its generator, checked against its CDL by vosum.cell.build."""
+def off_grid():
+    """Rectangles each cell's generator asks for off the drawing grid, before Rect.of snaps
+    them. This is the one fixture that builds the cells again, since make's build keeps only
+    the snapped shapes."""
     from vosum import drawing
     from vosum.cell import build
     from vosum.template import snap
 
     plain = drawing.Rect.of
     current = []
+    found = {}
 
     def recording(x0, y0, x1, y1):
         if any(abs(snap(v) - v) > 1e-6 for v in (x0, y0, x1, y1)):
-            off_grid[current[-1]].append((x0, y0, x1, y1))
+            found[current[-1]].append((x0, y0, x1, y1))
         return plain(x0, y0, x1, y1)
 
-    cells = {}
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(drawing.Rect, "of", staticmethod(recording))
         for name in CELLS:
             current.append(name)
-            off_grid[name] = []
-            cells[name] = build(name)
-    return cells
+            found[name] = []
+            build(name)
+    return found

@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from vosum.cdl import read_cdl
-from vosum.cell import ROOT, build
+from vosum.cell import ROOT
 
 CELL = "BIAS"   # holds nmos and pmos, dogbone (0.15 um) and plain (0.60 um), L from 0.13 to 2 um
 _SCALE = {"u": 1.0, "n": 1e-3, "": 1e6}
@@ -38,8 +38,9 @@ def devices(text):
 
 
 @pytest.fixture(scope="module")
-def drawn():
-    build(CELL).write_gds(ROOT / "build" / "gds" / f"{CELL}.gds")
+def drawn(built):
+    # built checks that make's build/gds/CELL.gds comes from the present sources
+    assert built[CELL].name == CELL
     sub = read_cdl(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL)
     return sorted((d.model, d.w, d.l) for d in sub.devices)
 

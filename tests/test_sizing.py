@@ -134,8 +134,8 @@ def test_committed_sizes_are_the_chosen_point(plan):
 
 
 def test_report_wiring_is_the_layouts(built):
-    # the report's wiring table against a new extraction of the cell as built now
-    built[CELL].write_gds(ROOT / "build" / "gds" / f"{CELL}.gds")
+    # the report's wiring table against a new extraction of the cell as make built it now
+    assert built[CELL].name == CELL
     r = subprocess.run(["signoff", "extract", "signoff/vosum.toml", CELL], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 0, r.stdout + r.stderr

@@ -150,7 +150,7 @@ def test_bias_contacts_have_endcap(built):
 # -- built cells --------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", CELLS)
-def test_cell_drawn_on_grid(built, off_grid, name):
+def test_cell_drawn_on_grid(off_grid, name):
     # coordinates as the generator asked for them, before Rect.of snapped them
     assert off_grid[name] == []
 

@@ -2,7 +2,10 @@
 # build.py: GDS and LEF of cells from their sources
 # ---------------------------------------------------------------------------------------------
 import argparse
+import hashlib
+import pickle
 import sys
+from pathlib import Path
 
 from vosum.cdl import read_cdl
 from vosum.cell import ROOT, build
@@ -24,6 +27,7 @@ def main(argv):
         text = lef.cell_lef(cell, sub.ports, sub.directions)
         if what in ("gds", "all"):
             cell.write_gds(ROOT / "build" / "gds" / f"{name}.gds")
+            save(cell)
             lef.write(ROOT / "build" / "lef" / "cells" / f"{name}.lef", text)
         if what in ("views", "all"):
             # signoff's rebuilt check compares this committed LEF with build/lef/
@@ -31,6 +35,50 @@ def main(argv):
     for folder in (("build/lef",) if what == "gds" else ("lef",) if what == "views" else ("build/lef", "lef")):
         lef.write(ROOT / folder / "vosum_site.lef", lef.site_lef())
     return 0
+
+
+def sources(name):
+    """The files a cell's build reads: the package, the cell's generator and its CDL."""
+    return sorted((ROOT / "vosum").rglob("*.py")) + [ROOT / "cells" / name / f"{name}.py",
+                                                    ROOT / "cells" / name / f"{name}.cdl"]
+
+
+def fingerprint(name):
+    digest = hashlib.sha256()
+    for path in sources(name):
+        digest.update(str(path.relative_to(ROOT)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+BUILT = ROOT / "build" / "cells"
+
+
+def save(cell, folder=BUILT):
+    """The built cell for the tests, with the fingerprint of the sources it was built from."""
+    path = Path(folder) / f"{cell.name}.pickle"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".tmp")
+    tmp.write_bytes(pickle.dumps({"fingerprint": fingerprint(cell.name), "cell": cell}))
+    tmp.replace(path)
+
+
+class StaleBuild(Exception):
+    pass
+
+
+def load(name, folder=BUILT):
+    """A cell as `make` built it; a missing, unreadable or stale build raises, naming the make
+    target that builds it again."""
+    path = Path(folder) / f"{name}.pickle"
+    if not path.exists():
+        raise StaleBuild(f"{path}: missing; run make {name}")
+    try:
+        saved = pickle.loads(path.read_bytes())
+    except (pickle.UnpicklingError, EOFError, AttributeError, ImportError) as e:
+        raise StaleBuild(f"{path}: unreadable ({e}); run make {name}")
+    if not isinstance(saved, dict) or saved.get("fingerprint") != fingerprint(name):
+        raise StaleBuild(f"{path}: built from other sources; run make {name}")
+    return saved["cell"]
 
 
 if __name__ == "__main__":

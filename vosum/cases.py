@@ -154,21 +154,21 @@ def random_cases(seed=1, count=12):
     return out
 
 
-def cell_metal2():
-    """(cell, Metal2 of its router in um, all its Metal2 in um) for every cell with a generator;
-    a cell the router cannot wire gets the router's message in place of the numbers."""
-    from vosum.cell import build
+def cell_metal2(cells):
+    """(cell, Metal2 of its router in um, all its Metal2 in um) for each built cell, by name."""
     out = []
-    for gen in sorted((ROOT / "cells").glob("*/*.py")):
-        try:
-            c = build(gen.stem)
-        except RouteError as e:
-            out.append((gen.stem, None, str(e)))
-            continue
+    for name in sorted(cells):
+        c = cells[name]
         res = getattr(c, "channel", None)
         routed = res.m2_length if res is not None else 0.0
-        out.append((c.name, routed, round(sum(r.h for r in c.drawing.on("Metal2")), 3)))
+        out.append((name, routed, round(sum(r.h for r in c.drawing.on("Metal2")), 3)))
     return out
+
+
+def built_cells():
+    """Every cell with a generator, as make built it into build/cells/."""
+    from vosum.build import load
+    return {gen.stem: load(gen.stem) for gen in sorted((ROOT / "cells").glob("*/*.py"))}
 
 
 def misses():
@@ -211,8 +211,7 @@ def report(rows, cells=()):
         lines += ["", "## Metal2 per cell", "",
                   "Router Metal2 is an OBS that costs the block router a track; straps are pins.", "",
                   "| cell | router Metal2 (um) | all Metal2 (um) |", "|---|---|---|"]
-        lines += [f"| {n} | {a:.2f} | {b:.2f} |" if a is not None else f"| {n} | not routed: {b} | - |"
-                  for n, a, b in cells]
+        lines += [f"| {n} | {a:.2f} | {b:.2f} |" for n, a, b in cells]
     return "\n".join(lines) + "\n"
 
 
@@ -240,7 +239,7 @@ def main(argv):
         (CASES / f"cell_{name}.json").write_text(json.dumps(case, indent=1) + "\n")
     else:
         rows = [run(load(p))[0] for p in all_cases()]
-        (ROOT / "reports" / "router.md").write_text(report(rows, cell_metal2()))
+        (ROOT / "reports" / "router.md").write_text(report(rows, cell_metal2(built_cells())))
     return 0
 
 

@@ -290,7 +290,7 @@ def route(grid):
             st.history[node] += HISTORY_STEP
         share_price = min(SHARE_PRICE_MAX, share_price * SHARE_PRICE_GROWTH)
     nets_bad = sorted({n for node in bad for n in st.use.get(node, ())})
-    raise RouteError(f"{grid.name}: nets {nets_bad} still share room after {ITERATIONS} rounds")
+    raise RouteError(f"{grid.name}: nets {nets_bad} still share room after {ITERATIONS} rounds", nets_bad)
 
 
 def _clear_sites(st, bar):

@@ -25,7 +25,9 @@ SIDES = ("top", "bottom")
 
 
 class RouteError(Exception):
-    pass
+    def __init__(self, message, nets=()):
+        super().__init__(message)
+        self.nets = tuple(nets)     # the nets still in conflict, where the router names them
 
 
 KINDS = ("m1", "poly")

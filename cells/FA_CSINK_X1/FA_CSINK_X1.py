@@ -12,9 +12,9 @@ from vosum.template import snap
 
 NAME = "FA_CSINK_X1"
 PINS = ("A", "B", "CI", "S", "CO")
-# Room between device groups: with it the grid router converges and leaves every signal pin
-# two Metal2 access columns; smaller rooms that converge leave some pins fewer.
-SPACE = 1.65
+# Room after each device group, in um, as `make place` found it: with less in any one gap the
+# grid router does not converge within the search's bound.
+ROOMS = [1.44, 1.44, 0.96, 1.44, 1.44, 0.0]
 
 # Per group: (NMOS strip, PMOS strip), each (items, region nets, tied, bare) or None.
 # items are (instance, gate net) left to right, a device of several fingers as INST.1, INST.2;
@@ -51,14 +51,18 @@ def strip_size(sizes, items, kind):
     return widths.pop(), [sizes[device(inst)][1] for inst, _ in items]
 
 
-def build():
+def build(rooms=None, segments=None):
+    rooms = ROOMS if rooms is None else rooms
+    segments = SEGMENTS if segments is None else segments
+    if len(rooms) != len(segments):
+        raise CellError(f"{NAME}: {len(rooms)} rooms for {len(segments)} device groups")
     sub = read_cdl(ROOT / "cells" / NAME / f"{NAME}.cdl", NAME)
     sizes = {d.name: (snap(d.w / d.nf), d.l) for d in sub.devices}
     # one gate-to-contact gap on every strip, so that gates of one net line up across the rows
     gap = max(sd_gap(w, l) for w, l in sizes.values())
     x = snap(T.ACT_X0)
     plan = []
-    for nseg, pseg in SEGMENTS:
+    for (nseg, pseg), room in zip(segments, rooms):
         extent = 0.0
         strips = []
         for kind, seg in (("nmos", nseg), ("pmos", pseg)):
@@ -68,7 +72,7 @@ def build():
             extent = max(extent, chain(kind, w, ls, gap=gap)[1][-1].channel.x1)
             strips.append((kind, seg, w))
         plan.append((x, strips))
-        x = snap(x + extent + R.Act_b + SPACE)
+        x = snap(x + extent + R.Act_b + room)
     c = Cell(NAME, sites_for(x - R.Act_b))
     wanted = []
     for x0, strips in plan:

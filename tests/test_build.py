@@ -1,0 +1,44 @@
+# ---------------------------------------------------------------------------------------------
+# test_build.py: built cells saved for pytest, and refused when stale
+# ---------------------------------------------------------------------------------------------
+from types import SimpleNamespace
+
+import pytest
+
+from vosum import build
+from vosum.build import StaleBuild
+
+CELL = "FILL"
+
+
+def test_saved_cell_loads(tmp_path):
+    build.save(SimpleNamespace(name=CELL, sites=1), tmp_path)
+    assert build.load(CELL, tmp_path).sites == 1
+
+
+def test_missing_build_names_the_target(tmp_path):
+    with pytest.raises(StaleBuild, match=f"missing; run make {CELL}"):
+        build.load(CELL, tmp_path)
+
+
+def test_build_from_other_sources_is_refused(tmp_path, monkeypatch):
+    build.save(SimpleNamespace(name=CELL, sites=1), tmp_path)
+    monkeypatch.setattr(build, "fingerprint", lambda name: "other sources")
+    with pytest.raises(StaleBuild, match="built from other sources"):
+        build.load(CELL, tmp_path)
+
+
+def test_garbled_build_is_refused(tmp_path):
+    (tmp_path / f"{CELL}.pickle").write_bytes(b"not a pickle")
+    with pytest.raises(StaleBuild, match="unreadable"):
+        build.load(CELL, tmp_path)
+
+
+def test_fingerprint_follows_the_generator(tmp_path, monkeypatch):
+    source = tmp_path / "gen.py"
+    source.write_text("ROOMS = [1.0]\n")
+    monkeypatch.setattr(build, "ROOT", tmp_path)
+    monkeypatch.setattr(build, "sources", lambda name: [source])
+    before = build.fingerprint(CELL)
+    source.write_text("ROOMS = [0.5]\n")
+    assert build.fingerprint(CELL) != before

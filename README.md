@@ -21,6 +21,14 @@ runs pytest, then `signoff run signoff/vosum.toml`, and then prints the rows of
 `signoff/pending`. The script `.ci/run` installs the Debian packages it needs and runs the same
 two commands.
 
+Each cell also has a make target of its own, such as `make FA_CSINK_X1`, which rebuilds that
+cell only when its generator, its CDL or the package has changed. pytest reads the cells that
+make built into `build/cells/` and fails on one built from other sources.
+
+`make place` searches the room between FA_CSINK_X1's device groups (vosum/place.py) and writes
+the rooms it finds into the generator. A run takes about 3 minutes on an 8-core machine, so it
+is not part of CI; CI builds the committed rooms once.
+
 `make sizing` runs the sizing grid of FA_CSINK_X1 on the wiring that `signoff extract` finds in
 its layout, and writes `reports/sizing.md`. A run of `make sizing` takes about 15 minutes on an
 8-core machine, so it is not part of CI. The tests in CI check that the committed sizes are the
@@ -53,19 +61,18 @@ The next table gives what each folder holds.
 ## 4. Cells
 
 The next table lists the cells. Ports and device counts are those of each cell's CDL, and sizes
-are the SIZE lines of the committed LEF, whose site is 0.48 x 5.04 um. The area of FA_CSINK_X1
-comes from the signoff run `signoff run signoff/vosum.toml` on the commit that resized it, and
-those of BIAS, TAP and FILL from the same command on the commit that first drew them
-(reports/fa_csink.md, reports/bias.md).
+are the SIZE lines of the committed LEF, whose site is 0.48 x 5.04 um. The areas come from
+the signoff run `signoff run signoff/vosum.toml` on the commit that placed FA_CSINK_X1 by the
+room search (reports/fa_csink.md, reports/bias.md).
 
 | cell | ports (CDL order) | devices | size (um) | sites | area (um2) |
 |---|---|---|---|---|---|
 | BIAS | VBN VBP VDD VSS | 4 | 4.80 x 5.04 | 10 | 24.19 |
 | TAP | VDD VSS VBN VBP | 0 | 0.96 x 5.04 | 2 | 4.84 |
 | FILL | VDD VSS VBN VBP | 0 | 0.48 x 5.04 | 1 | 2.42 |
-| FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 24.48 x 5.04 | 51 | 123.4 |
+| FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 21.60 x 5.04 | 45 | 108.9 |
 
-In the signoff run on the commit that resized FA_CSINK_X1, all four cells are drawn and pass
+In that signoff run all four cells are drawn and pass
 drc, lvs, pex, lef, abutment and original. FA_CSINK_X1 also passes logic and meets full swing
 at typ and slow after extraction, with the sizes that the sizing grid chose. Its figures are in
 `reports/fa_csink.md` and its sizing in `reports/sizing.md`; those of BIAS, TAP and FILL are in

@@ -1,8 +1,8 @@
 # FA_CSINK_X1 full adder
 
 Unless a section says otherwise, every figure here comes from one run,
-`signoff run signoff/vosum.toml`, on the commit that resized the cell (extracted netlists,
-C only, the corners of the locked specification).
+`signoff run signoff/vosum.toml`, on the commit that placed the cell by the room search
+(extracted netlists, C only, the corners of the locked specification).
 
 ## 1. Circuit
 
@@ -32,19 +32,22 @@ above.
 
 | figure | value |
 |---|---|
-| size | 24.48 x 5.04 um (51 sites), 123.4 um2 |
+| size | 21.60 x 5.04 um (45 sites), 108.9 um2 |
 | drc, lvs with 31 devices and 9 ports, pex, lef, abutment, original, and logic at typ and slow | pass |
-| wiring capacitance (signoff pex, C only) | 41.7 fF |
-| wiring on SI (signoff extract, coupling counted whole) | 4.16 fF |
-| wiring on XR (signoff extract, coupling counted whole) | 1.46 fF |
+| wiring capacitance (signoff pex, C only) | 38.0 fF |
+| wiring on SI (signoff extract, coupling counted whole) | 4.13 fF |
+| wiring on XR (signoff extract, coupling counted whole) | 1.74 fF |
 | signal pins with Via1 sites on two Metal2 columns | all five of A, B, CI, S and CO |
 
 The placement puts the BN and S inverters beside the pass network, so that SI, the node whose
-restore sets the cell's speed at the slow corner, stays short. The room between device groups
-is 1.65 um, with which the grid router converges and leaves every signal pin two Metal2 access
-columns (tests/test_pinaccess_cells.py). The area is an open row of signoff/pending, and a
-more compact generator is a separate piece of work. The kit has no full-adder cell to set beside
-it. Its sg13g2_xor2_1 is 3.84 x 3.78 um (14.5 um2) in the kit's LEF, sg13g2_stdcell.lef.
+restore sets the cell's speed at the slow corner, stays short. The room after each device
+group was found by the room search `make place` (vosum/place.py): from 1.44 um in every gap
+but the last, it took one site away wherever the grid router still converged within 120
+rounds and left every signal pin two Metal2 access columns (tests/test_pinaccess_cells.py).
+The rooms are 1.44, 1.44, 0.96, 1.44 and 1.44 um, and none after the last group; the cell
+routes in 90 rounds. Five fixed perturbations of this plan (tests/test_placement.py) all miss,
+which shows how little slack the router has. The area is an open row of signoff/pending
+against its target of 30 sites. The kit has no full-adder cell to set beside it. Its sg13g2_xor2_1 is 3.84 x 3.78 um (14.5 um2) in the kit's LEF, sg13g2_stdcell.lef.
 
 ## 3. Swing after extraction
 
@@ -54,19 +57,19 @@ gates sign-off, while a stretch bound is the project's own row and gates nothing
 
 | figure | typ 1.20 V 25 C | slow 1.08 V 125 C | bound |
 |---|---|---|---|
-| worst distance of S and CO from their rail 2 ns after a change (mV) | 0.001 | 0.250 | at most 50, locked |
-| latest time after a change at which S or CO is 50 mV off its rail (ps) | 895 | 1465 | none |
-| SI step duration from 25 % of VDD to VDD - 50 mV (ps) | 695 | 1095 | at most 1000, stretch |
-| SI step height (V) | 0.794 | 0.727 | at least 0.5, stretch |
+| worst distance of S and CO from their rail 2 ns after a change (mV) | 0.002 | 0.386 | at most 50, locked |
+| latest time after a change at which S or CO is 50 mV off its rail (ps) | 925 | 1510 | none |
+| SI step duration from 25 % of VDD to VDD - 50 mV (ps) | 710 | 1125 | at most 1000, stretch |
+| SI step height (V) | 0.803 | 0.732 | at least 0.5, stretch |
 
-At the slow corner the last output settles 1465 ps after its change, so 535 ps of the 2 ns
+At the slow corner the last output settles 1510 ps after its change, so 490 ps of the 2 ns
 are left. In the margin case of the run `make sizing`, on the schematic with twice the
-extracted wiring on SI and XR, it settles in 1905 ps and reads 14.7 mV, so 95 ps are left there.
-The SI step misses its stretch row at the slow corner by 95 ps. That row gates nothing, and it
+extracted wiring on SI and XR, it settles in 1925 ps and reads 18.3 mV, so 75 ps are left there.
+The SI step misses its stretch row at the slow corner by 125 ps. That row gates nothing, and it
 stands in signoff/pending.
 
 With VBN tied to VSS (planted fault tests/faults/swing_vbn_to_vss.patch) the same bench reads
-760 mV at typ and 1019 mV at slow, so signoff's faults check sees `csink_full_swing` fail.
+773 mV at typ and 1022 mV at slow, so signoff's faults check sees `csink_full_swing` fail.
 
 ## 4. Static current
 
@@ -77,14 +80,14 @@ gives the figures per input vector.
 
 | A B CI | S | SI | typ (uA) | slow (uA) |
 |---|---|---|---|---|
-| 000 | 0 | high | 0.011 | 0.015 |
-| 001 | 1 | low | 20.19 | 11.81 |
+| 000 | 0 | high | 0.013 | 0.017 |
+| 001 | 1 | low | 20.18 | 11.81 |
 | 010 | 1 | low | 20.15 | 11.76 |
-| 011 | 0 | high | 0.015 | 0.019 |
-| 100 | 1 | low | 20.18 | 11.80 |
-| 101 | 0 | high | 0.019 | 0.023 |
+| 011 | 0 | high | 0.017 | 0.022 |
+| 100 | 1 | low | 20.18 | 11.81 |
+| 101 | 0 | high | 0.013 | 0.016 |
 | 110 | 0 | high | 0.016 | 0.021 |
-| 111 | 1 | low | 20.18 | 11.79 |
+| 111 | 1 | low | 20.18 | 11.80 |
 
 So the restorer's speed costs about 20 uA at typ (24 uW at 1.2 V) in half the states, against
 tens of nA of leakage in the other half. At the slow corner the current is lower (VBN 0.605 V
@@ -105,9 +108,9 @@ gives the CI to S delays (50 % to 50 %).
 
 | figure | typ, 2 fF | typ, 300 fF | slow, 2 fF | slow, 300 fF |
 |---|---|---|---|---|
-| CI rises, S falls (ps) | 510.0 | 510.0 | 839.2 | 839.2 |
-| CI falls, S rises (ps) | 645.1 | 636.4 | 1085.5 | 1070.8 |
+| CI rises, S falls (ps) | 533.2 | 533.2 | 871.4 | 871.4 |
+| CI falls, S rises (ps) | 655.0 | 645.1 | 1101.3 | 1084.7 |
 
-The larger change is 1.4 % at both corners, and the project's own row `csink_s_co_load`
+The larger change is 1.5 % at both corners, and the project's own row `csink_s_co_load`
 allows at most 5 %. In a pytest run of tests/test_coload.py, the same bench on a schematic whose
 pass network takes CO itself reads 907 % at the slow corner, so the row tells the two apart.

@@ -45,6 +45,6 @@ Router Metal2 is an OBS that costs the block router a track; straps are pins.
 | cell | router Metal2 (um) | all Metal2 (um) |
 |---|---|---|
 | BIAS | 0.00 | 10.08 |
-| FA_CSINK_X1 | 18.60 | 18.60 |
+| FA_CSINK_X1 | 26.48 | 26.48 |
 | FILL | 0.00 | 0.00 |
 | TAP | 0.00 | 0.00 |
