@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PY := .venv/bin/python
-CELLS := BIAS TAP FILL FA_CSINK_X1
+CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1
 
 .PHONY: all venv gds reports place sizing test pytest signoff pending clean $(CELLS)
 
@@ -33,14 +33,20 @@ gds: $(CELLS:%=build/cells/%.pickle)
 reports: gds
 	$(PY) -m vosum.cases report
 
-# room between FA_CSINK_X1's device groups: outside CI, about 3 min on 8 cores
-place: venv
-	$(PY) -m vosum.place FA_CSINK_X1 --workers 6 --write
+ADDERS := FA_CSINK_X1 FA_CSRC_X1
 
-# sizing grid of FA_CSINK_X1 on its extracted wiring: outside CI, about 15 min on 8 cores
-sizing: gds
-	signoff extract signoff/vosum.toml FA_CSINK_X1
-	$(PY) -m vosum.sizing FA_CSINK_X1 --out reports/sizing.md
+# room between an adder's device groups: outside CI, a few minutes each on 8 cores
+place: $(ADDERS:%=place-%)
+
+place-%: venv
+	$(PY) -m vosum.place $* --workers 6 --write
+
+# sizing grid of an adder on its extracted wiring: outside CI, about 8 minutes each on 8 cores
+sizing: $(ADDERS:%=sizing-%)
+
+sizing-%: gds
+	signoff extract signoff/vosum.toml $*
+	$(PY) -m vosum.sizing $*
 
 pytest: gds
 	$(PY) -m pytest -q tests

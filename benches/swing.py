@@ -16,7 +16,7 @@ SETTLE_MV = next(s["max"] for s in tomllib.loads(LIMITS.read_text())["spec"]
 TR_PS = 50           # input edge, 0 to 100 %
 CLOAD_FF = 20        # on S and CO: four INV_X1 inputs and a routed wire
 IDD_BEFORE_NS = 0.1  # the static current is read this long before the next change
-CELLS = [("csink", "FA_CSINK_X1")]
+CELLS = [("csink", "FA_CSINK_X1"), ("csrc", "FA_CSRC_X1")]
 
 
 def tour():

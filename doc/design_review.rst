@@ -83,7 +83,7 @@ The findings follow, in the order of the shared review and then the project's ow
      - The locked swing rows read S and CO 2 ns after each of the 56 input changes at both
        corners; the sizing runs at both corners on the extracted wiring with a margin case.
      - signoff ``spec:csink_full_swing`` after extraction at typ and slow;
-       ``reports/sizing.md`` (margin case at twice the SI and XR wiring); own rows
+       ``reports/sizing_FA_CSINK_X1.md`` (margin case at twice the SI and XR wiring); own rows
        ``csink_step_duration`` and ``csink_step_height``.
    * - L3
      - A BIAS fixture for every cell puts BIAS's current into every cell's leakage.

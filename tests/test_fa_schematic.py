@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------------------------
-# test_fa_schematic.py: FA_CSINK_X1 truth table on its schematic
+# test_fa_schematic.py: the BBL-PT adders' truth table on their schematics
 # ---------------------------------------------------------------------------------------------
 # At both corners of the locked specification, with VBN and VBP from a BIAS schematic powered
 # by a copy of VDD.
@@ -14,26 +14,27 @@ from vosum.cdl import read_cdl
 from vosum.cell import ROOT
 from vosum.spice import subckt
 
-CELL = "FA_CSINK_X1"
+ADDERS = ("FA_CSINK_X1", "FA_CSRC_X1")
 CORNERS = {"typ_1p20V_25C": ("tt", 1.2, 25), "slow_1p08V_125C": ("ss", 1.08, 125)}
 STEP_NS = 5
 SETTLE = 0.10          # outputs within 10 % of their rail, as signoff's logic check reads them
 
 
-def test_device_count():
-    sub = read_cdl(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL)
+@pytest.mark.parametrize("cell", ADDERS)
+def test_device_count(cell):
+    sub = read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell)
     kinds = Counter(d.model for d in sub.devices)
     assert kinds == {"sg13_lv_nmos": 18, "sg13_lv_pmos": 13}, kinds
     assert sub.ports == ["A", "B", "CI", "S", "CO", "VDD", "VSS", "VBN", "VBP"]
 
 
-def deck(corner):
+def deck(cell, corner):
     proc, vdd, temp = CORNERS[corner]
-    lines = [f"{CELL} truth table at {corner}", f".lib cornerMOSlv.lib mos_{proc}", f".temp {temp}",
+    lines = [f"{cell} truth table at {corner}", f".lib cornerMOSlv.lib mos_{proc}", f".temp {temp}",
              subckt(ROOT / "cells" / "BIAS" / "BIAS.cdl", "BIAS"),
-             subckt(ROOT / "cells" / CELL / f"{CELL}.cdl", CELL),
+             subckt(ROOT / "cells" / cell / f"{cell}.cdl", cell),
              f"vdd VDD 0 {vdd}", "ebias VDDB 0 VDD 0 1", "xbias VBN VBP VDDB 0 BIAS",
-             f"xdut A B CI S CO VDD 0 VBN VBP {CELL}"]
+             f"xdut A B CI S CO VDD 0 VBN VBP {cell}"]
     for i, pin in enumerate(("A", "B", "CI")):
         bit = lambda v: vdd * ((v >> (2 - i)) & 1)
         # vector v holds from v * STEP_NS (after a 50 ps edge) to (v + 1) * STEP_NS
@@ -47,11 +48,12 @@ def deck(corner):
     return "\n".join(lines) + "\n"
 
 
+@pytest.mark.parametrize("cell", ADDERS)
 @pytest.mark.parametrize("corner", sorted(CORNERS))
-def test_truth_table(corner, tmp_path):
+def test_truth_table(cell, corner, tmp_path):
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
     (tmp_path / ".spiceinit").write_text(open(os.path.join(kit, ".spiceinit")).read())
-    (tmp_path / "tt.sp").write_text(deck(corner))
+    (tmp_path / "tt.sp").write_text(deck(cell, corner))
     env = dict(os.environ, PDK="ihp-sg13g2")
     r = subprocess.run(["ngspice", "-b", "tt.sp"], cwd=tmp_path, capture_output=True, text=True,
                        timeout=300, env=env)
@@ -64,4 +66,4 @@ def test_truth_table(corner, tmp_path):
         for name, want in (("s", (a + b + ci) % 2), ("c", int(a + b + ci >= 2))):
             level = got[f"{name}{v}"]
             assert abs(level - want * vdd) <= SETTLE * vdd, \
-                f"{corner} ABC={a}{b}{ci}: {'S' if name == 's' else 'CO'} = {level:.3f} V, want {want}"
+                f"{cell} {corner} ABC={a}{b}{ci}: {'S' if name == 's' else 'CO'} = {level:.3f} V, want {want}"

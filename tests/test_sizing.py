@@ -24,13 +24,18 @@ Cw2 xr VDD 0.25e-15
 """
 
 
-def runs(slow_mv, typ_mv=1.0, margin_mv=2.0, idd=(1.0, 20.0)):
-    """Figures of one point's three runs, as the swing bench prints them."""
+OFF = (0, 3, 5, 6)     # FA_CSINK_X1's vectors with SI high, where its restorer is off
+
+
+def runs(slow_mv, typ_mv=1.0, margin_mv=2.0, idd=None, off_ua=0.02):
+    """Figures of one point's three runs, as the swing bench prints them: idd gives the even
+    and odd vectors' current, or by default off_ua in the off vectors and 20 uA elsewhere."""
     out = {}
     for case, mv in (("typ_1p20V_25C", typ_mv), ("slow_1p08V_125C", slow_mv), ("margin", margin_mv)):
         figs = {"fa_csink_deficit_mv": mv, "fa_csink_settle_ps": 1500.0, "fa_csink_step_ps": 900.0,
                 "fa_csink_step_v": 0.6}
-        figs.update({f"fa_csink_idd_v{v}_ua": idd[v % 2] for v in range(8)})
+        current = (lambda v: idd[v % 2]) if idd else (lambda v: off_ua if v in OFF else 20.0)
+        figs.update({f"fa_csink_idd_v{v}_ua": current(v) for v in range(8)})
         out[case] = figs
     return out
 
@@ -47,6 +52,13 @@ def test_bound_is_the_locked_row(plan):
 def test_just_past_the_bound_is_a_miss(plan):
     assert not S.summary(plan, runs(51.0), "p")["meets"]
     assert S.summary(plan, runs(50.0), "p")["meets"]
+
+
+def test_off_current_just_past_its_bound_is_a_miss(plan):
+    # a restorer left on where it should be off: the static current there decides
+    assert plan.off_vectors == OFF
+    assert S.summary(plan, runs(3.0, off_ua=plan.off_max_ua), "p")["meets"]
+    assert not S.summary(plan, runs(3.0, off_ua=plan.off_max_ua + 0.01), "p")["meets"]
 
 
 @pytest.mark.parametrize("where", ["typ", "margin"])
@@ -125,27 +137,75 @@ def test_grid_has_every_combination(plan):
     assert len(pts) == count and len({c for c, _ in pts}) == count
 
 
-def test_committed_sizes_are_the_chosen_point(plan):
-    text = (ROOT / "reports" / "sizing.md").read_text()
-    tag = re.search(r"^Point (p\d+) meets", text, re.M).group(1)
+ADDERS = ("FA_CSINK_X1", "FA_CSRC_X1")
+
+
+def report_of(cell):
+    return (ROOT / "reports" / f"sizing_{cell}.md").read_text()
+
+
+SIZING_MISSES = ROOT / "tests" / "SIZING_MISSES"
+
+
+def sizing_misses():
+    assert SIZING_MISSES.exists(), f"{SIZING_MISSES}: missing (list no cell rather than delete it)"
+    out = {}
+    for line in SIZING_MISSES.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            cell, _, why = line.partition(" ")
+            assert cell in ADDERS and why.strip(), f"{SIZING_MISSES}: {line!r} needs an adder and a reason"
+            out[cell] = why.strip()
+    return out
+
+
+@pytest.mark.parametrize("cell", ADDERS)
+def test_committed_sizes_are_the_chosen_point(cell):
+    plan = S.load_plan(ROOT / "cells" / cell / "sizing.toml")
+    found = re.search(r"Point (p\d+) (meets|comes nearest)", report_of(cell))
+    assert found, f"reports/sizing_{cell}.md names no chosen point"
+    tag = found.group(1)
     sizes = dict(S.points(plan))[tuple(int(i) for i in tag[1:])]
-    drawn = {d.name: (d.w, d.l) for d in read_cdl(CDL, CELL).devices}
-    assert {d: drawn[d] for d in sizes} == sizes
+    cdl = ROOT / "cells" / cell / f"{cell}.cdl"
+    drawn = {d.name: (d.w, d.l) for d in read_cdl(cdl, cell).devices}
+    if cell in sizing_misses():
+        assert {d: drawn[d] for d in sizes} != sizes, f"{cell} has its chosen sizes now: take it off {SIZING_MISSES}"
+    else:
+        assert {d: drawn[d] for d in sizes} == sizes
 
 
-def test_report_wiring_is_the_layouts(built):
+@pytest.mark.parametrize("cell", ADDERS)
+def test_report_wiring_is_the_layouts(built, cell):
     # the report's wiring table against a new extraction of the cell as make built it now
-    assert built[CELL].name == CELL
-    r = subprocess.run(["signoff", "extract", "signoff/vosum.toml", CELL], cwd=ROOT,
+    assert built[cell].name == cell
+    r = subprocess.run(["signoff", "extract", "signoff/vosum.toml", cell], cwd=ROOT,
                        capture_output=True, text=True, timeout=600)
     assert r.returncode == 0, r.stdout + r.stderr
-    now = S.wiring(ROOT / "build" / "extracted" / f"{CELL}.spice", CELL)
-    text = (ROOT / "reports" / "sizing.md").read_text()
-    table = dict(re.findall(r"^\| (\w+) \| ([0-9.]+) \|$", text, re.M))
-    assert table, "reports/sizing.md has no wiring table"
+    now = S.wiring(ROOT / "build" / "extracted" / f"{cell}.spice", cell)
+    table = dict(re.findall(r"^\| (\w+) \| ([0-9.]+) \|$", report_of(cell), re.M))
+    assert table, f"reports/sizing_{cell}.md has no wiring table"
     stale = {n: (float(c), round(now.get(n, 0.0), 2)) for n, c in table.items()
              if abs(float(c) - now.get(n, 0.0)) > 0.01}
-    assert not stale, f"reports/sizing.md is stale (report, now in fF): {stale}; run make sizing"
+    assert not stale, f"reports/sizing_{cell}.md is stale (report, now in fF): {stale}; run make sizing-{cell}"
+
+
+def point(tag, typ, slow, margin, releases=True, releases_typ=True):
+    return (tag, {}, {"typ_1p20V_25C.deficit_mv": typ, "slow_1p08V_125C.deficit_mv": slow,
+                      "margin.deficit_mv": margin, "releases": releases, "releases_typ": releases_typ})
+
+
+def test_nearest_in_both_orders():
+    # with no point meeting the bound, the least worst deficit at the corners wins
+    near, far = point("p1", 5.0, 300.0, 400.0), point("p2", 1.0, 301.0, 100.0)
+    assert S.nearest([near, far])[0] == "p1"
+    assert S.nearest([far, near])[0] == "p1"
+
+
+def test_nearest_passes_over_a_restorer_that_does_not_release():
+    # a point that swings by leaving its pull-up on loses to one that releases, either order
+    latched = point("p1", 0.1, 2.0, 100.0, releases=False, releases_typ=False)
+    released = point("p2", 0.1, 900.0, 1000.0, releases=False, releases_typ=True)
+    assert S.nearest([latched, released])[0] == "p2"
+    assert S.nearest([released, latched])[0] == "p2"
 
 
 def test_reuse_reads_an_unchanged_run(tmp_path):
@@ -161,8 +221,15 @@ def test_a_failed_run_is_not_reused(tmp_path):
     assert not (tmp_path / "run.log").exists() or "rror" in (tmp_path / "run.log").read_text()
 
 
+GOOD_PLAN = ('cell = "FA_CSINK_X1"\nbench_name = "csink"\nspec_row = "csink_full_swing"\n'
+             'margin_corner = "slow_1p08V_125C"\n[[knob]]\nname = "sink"\ndevices = ["MN15"]\n'
+             'values = [[0.4, 0.13]]\n')
+
+
 @pytest.mark.parametrize("text,words", [(None, "no sizing plan"), ("cell = [", "sizing.toml"),
-                                        ('cell = "FA_CSINK_X1"\n', "no bench_name")])
+                                        ('cell = "FA_CSINK_X1"\n', "no bench_name"),
+                                        (GOOD_PLAN, "off_vectors"),
+                                        ("off_vectors = [0, 8]\noff_max_ua = 1.0\n" + GOOD_PLAN, "off_vectors")])
 def test_garbled_plan_names_the_file(tmp_path, text, words):
     path = tmp_path / "sizing.toml"
     if text is not None:

@@ -10,7 +10,7 @@ from pathlib import Path
 from vosum import gridroute
 from vosum import template as T
 from vosum.cdl import read_cdl
-from vosum.devices import CONT_ACT, chain, mos
+from vosum.devices import CONT_ACT, chain, mos, sd_gap
 from vosum.drawing import Drawing, Rect
 from vosum.router import Channel, Terminal, route
 from vosum.rules import R
@@ -373,6 +373,59 @@ def pmos_y(w):
 def sites_for(x_extent):
     """Whole sites for devices reaching x_extent, keeping Act.b / 2 from the right side."""
     return math.ceil(snap(x_extent + R.Act_b / 2) / T.SITE_W - 1e-9)
+
+
+def strip_size(name, sizes, items, kind):
+    """The one finger width of a strip's devices, and their lengths, from the CDL."""
+    widths = {sizes[device(inst)][0] for inst, _ in items}
+    if len(widths) != 1:
+        raise CellError(f"{name}: the {kind} strip of {[i for i, _ in items]} mixes widths {sorted(widths)}")
+    return widths.pop(), [sizes[device(inst)][1] for inst, _ in items]
+
+
+def grouped_cell(name, groups, rooms, pins, root=ROOT):
+    """A cell of device groups from the left, each an NMOS strip under a PMOS strip, with
+    `rooms` um after each, sizes from the CDL, wired by the grid router. A group is (NMOS
+    strip, PMOS strip), each (items, region nets, tied, bare) or None; items are (instance,
+    gate net) left to right, a device of several fingers as INST.1, INST.2, and the regions
+    hold one more net than the items."""
+    if len(rooms) != len(groups):
+        raise CellError(f"{name}: {len(rooms)} rooms for {len(groups)} device groups")
+    sub = read_cdl(Path(root) / "cells" / name / f"{name}.cdl", name)
+    sizes = {d.name: (snap(d.w / d.nf), d.l) for d in sub.devices}
+    # one gate-to-contact gap on every strip, so that gates of one net line up across the rows
+    gap = max(sd_gap(w, l) for w, l in sizes.values())
+    x = snap(T.ACT_X0)
+    plan = []
+    for (nseg, pseg), room in zip(groups, rooms):
+        extent = 0.0
+        strips = []
+        for kind, seg in (("nmos", nseg), ("pmos", pseg)):
+            if seg is None:
+                continue
+            w, ls = strip_size(name, sizes, seg[0], kind)
+            extent = max(extent, chain(kind, w, ls, gap=gap)[1][-1].channel.x1)
+            strips.append((kind, seg, w))
+        plan.append((x, strips))
+        x = snap(x + extent + R.Act_b + room)
+    c = Cell(name, sites_for(x - R.Act_b))
+    wanted = []
+    for x0, strips in plan:
+        for kind, seg, w in strips:
+            items, nets, tied, bare = seg
+            y = nmos_y(w) if kind == "nmos" else pmos_y(w)
+            chained = [(inst, sizes[device(inst)][1], g) for inst, g in items]
+            c.place_chain(kind, w, chained, nets, x0, y, tied=tied, bare=bare, gap=gap)
+            for k, (inst, g) in enumerate(items):
+                if g not in ("VBN", "VBP"):
+                    wanted.append((inst, "G"))
+                for r in (0, 1):
+                    region = k + r
+                    if region not in bare and nets[region] not in ("VDD", "VSS") and \
+                            (inst, f"r{r}") not in wanted and not (r == 0 and k > 0):
+                        wanted.append((inst, f"r{r}"))
+    c.grid_route(wanted, pins=pins)
+    return c
 
 
 def load_generator(name, root=ROOT):

@@ -19,7 +19,7 @@
 * states. VBP passes through unused.
 * Sizes: the reference's (PMOS 0.4/0.13, NMOS 0.2/0.13) for the carry and the complements; the
 * pass NMOS, the sink, the restorer and the S inverter are the chosen point of the sizing grid
-* (cells/FA_CSINK_X1/sizing.toml, report reports/sizing.md). MN15, MN17 and MP12 are drawn as
+* (cells/FA_CSINK_X1/sizing.toml, report reports/sizing_FA_CSINK_X1.md). MN15, MN17 and MP12 are drawn as
 * two fingers each. Widths under 0.30 um are drawn as dogbones.
 .SUBCKT FA_CSINK_X1 A B CI S CO VDD VSS VBN VBP
 *.PININFO A:I B:I CI:I S:O CO:O VDD:B VSS:B VBN:I VBP:I

@@ -25,14 +25,16 @@ Each cell also has a make target of its own, such as `make FA_CSINK_X1`, which r
 cell only when its generator, its CDL or the package has changed. pytest reads the cells that
 make built into `build/cells/` and fails on one built from other sources.
 
-`make place` searches the room between FA_CSINK_X1's device groups (vosum/place.py) and writes
-the rooms it finds into the generator. A run takes about 3 minutes on an 8-core machine, so it
-is not part of CI; CI builds the committed rooms once.
+`make place` searches the room between the device groups of each BBL-PT adder
+(vosum/place.py) and writes the rooms it finds into the cell's generator; `make place-NAME`
+does one cell. A search takes a few minutes on an 8-core machine, so it is not part of CI; CI
+builds the committed rooms once.
 
-`make sizing` runs the sizing grid of FA_CSINK_X1 on the wiring that `signoff extract` finds in
-its layout, and writes `reports/sizing.md`. A run of `make sizing` takes about 15 minutes on an
-8-core machine, so it is not part of CI. The tests in CI check that the committed sizes are the
-report's chosen point and that the report's wiring is the layout's.
+`make sizing` runs the sizing grid of each BBL-PT adder on the wiring that `signoff extract`
+finds in its layout, and writes `reports/sizing_NAME.md`; `make sizing-NAME` does one cell. A
+grid takes about 8 minutes on an 8-core machine, so it is not part of CI. The tests in CI check
+that the committed sizes are each report's chosen point and that the report's wiring is the
+layout's.
 
 ## 2. Sign-off
 
@@ -49,7 +51,7 @@ The next table gives what each folder holds.
 
 | folder | contents |
 |---|---|
-| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), sizing grid (`sizing.py`), LEF writer |
+| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), the BBL-PT adders' device groups (`bblpt.py`), room search (`place.py`), sizing grid (`sizing.py`), LEF writer |
 | `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated), `sizing.toml` (the sizing grid, where the cell has one) |
 | `lef/` | `vosum_site.lef` (generated) |
 | `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`) and `coload.sp` (S against the load of CO) |
@@ -62,8 +64,8 @@ The next table gives what each folder holds.
 
 The next table lists the cells. Ports and device counts are those of each cell's CDL, and sizes
 are the SIZE lines of the committed LEF, whose site is 0.48 x 5.04 um. The areas come from
-the signoff run `signoff run signoff/vosum.toml` on the commit that placed FA_CSINK_X1 by the
-room search (reports/fa_csink.md, reports/bias.md).
+the signoff run `signoff run signoff/vosum.toml` on the commit that added FA_CSRC_X1
+(reports/fa_csink.md, reports/fa_csrc.md, reports/bias.md).
 
 | cell | ports (CDL order) | devices | size (um) | sites | area (um2) |
 |---|---|---|---|---|---|
@@ -71,12 +73,15 @@ room search (reports/fa_csink.md, reports/bias.md).
 | TAP | VDD VSS VBN VBP | 0 | 0.96 x 5.04 | 2 | 4.84 |
 | FILL | VDD VSS VBN VBP | 0 | 0.48 x 5.04 | 1 | 2.42 |
 | FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 21.60 x 5.04 | 45 | 108.9 |
+| FA_CSRC_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 20.64 x 5.04 | 43 | 104.0 |
 
-In that signoff run all four cells are drawn and pass
-drc, lvs, pex, lef, abutment and original. FA_CSINK_X1 also passes logic and meets full swing
-at typ and slow after extraction, with the sizes that the sizing grid chose. Its figures are in
-`reports/fa_csink.md` and its sizing in `reports/sizing.md`; those of BIAS, TAP and FILL are in
-`reports/bias.md`.
+In that signoff run all five cells are drawn and pass drc, lvs, pex, lef, abutment and
+original, and both adders pass logic at typ and slow. FA_CSINK_X1 meets full swing at typ and
+slow after extraction, with the sizes that its sizing grid chose. FA_CSRC_X1 meets it at typ
+and misses it at slow by 336 mV; no point of its sizing grid both restores at slow and lets its
+pull-up go, so its row stays in `signoff/pending`. The adders' figures are in
+`reports/fa_csink.md` and `reports/fa_csrc.md`, their sizing in `reports/sizing_NAME.md`, and
+those of BIAS, TAP and FILL in `reports/bias.md`.
 
 ## 5. CI steps
 

@@ -1,8 +1,9 @@
 # FA_CSINK_X1 full adder
 
 Unless a section says otherwise, every figure here comes from one run,
-`signoff run signoff/vosum.toml`, on the commit that placed the cell by the room search
-(extracted netlists, C only, the corners of the locked specification).
+`signoff run signoff/vosum.toml`, on the commit that added FA_CSRC_X1 (extracted netlists,
+C only, the corners of the locked specification). The cell is the one the room search placed;
+the swing bench now drives FA_CSRC_X1 beside it, from the same BIAS and inputs.
 
 ## 1. Circuit
 
@@ -21,7 +22,7 @@ their sizes (W/L in um).
 | S inverter, S = NOT SI | 2 | 0.4/0.13 and 0.8/0.13, two fingers each |
 
 The pass network, restorer and S inverter are the chosen point of the sizing grid, from the run
-`make sizing` that wrote reports/sizing.md. The private carry inverter keeps S from waiting on
+`make sizing` that wrote reports/sizing_FA_CSINK_X1.md. The private carry inverter keeps S from waiting on
 the load of the CO pin, and section 5 measures it.
 
 ## 2. Layout
@@ -57,15 +58,15 @@ gates sign-off, while a stretch bound is the project's own row and gates nothing
 
 | figure | typ 1.20 V 25 C | slow 1.08 V 125 C | bound |
 |---|---|---|---|
-| worst distance of S and CO from their rail 2 ns after a change (mV) | 0.002 | 0.386 | at most 50, locked |
-| latest time after a change at which S or CO is 50 mV off its rail (ps) | 925 | 1510 | none |
-| SI step duration from 25 % of VDD to VDD - 50 mV (ps) | 710 | 1125 | at most 1000, stretch |
-| SI step height (V) | 0.803 | 0.732 | at least 0.5, stretch |
+| worst distance of S and CO from their rail 2 ns after a change (mV) | 0.002 | 0.366 | at most 50, locked |
+| latest time after a change at which S or CO is 50 mV off its rail (ps) | 920 | 1505 | none |
+| SI step duration from 25 % of VDD to VDD - 50 mV (ps) | 705 | 1120 | at most 1000, stretch |
+| SI step height (V) | 0.804 | 0.733 | at least 0.5, stretch |
 
-At the slow corner the last output settles 1510 ps after its change, so 490 ps of the 2 ns
+At the slow corner the last output settles 1505 ps after its change, so 495 ps of the 2 ns
 are left. In the margin case of the run `make sizing`, on the schematic with twice the
 extracted wiring on SI and XR, it settles in 1925 ps and reads 18.3 mV, so 75 ps are left there.
-The SI step misses its stretch row at the slow corner by 125 ps. That row gates nothing, and it
+The SI step misses its stretch row at the slow corner by 120 ps. That row gates nothing, and it
 stands in signoff/pending.
 
 With VBN tied to VSS (planted fault tests/faults/swing_vbn_to_vss.patch) the same bench reads
@@ -81,13 +82,13 @@ gives the figures per input vector.
 | A B CI | S | SI | typ (uA) | slow (uA) |
 |---|---|---|---|---|
 | 000 | 0 | high | 0.013 | 0.017 |
-| 001 | 1 | low | 20.18 | 11.81 |
-| 010 | 1 | low | 20.15 | 11.76 |
+| 001 | 1 | low | 20.21 | 11.81 |
+| 010 | 1 | low | 20.17 | 11.76 |
 | 011 | 0 | high | 0.017 | 0.022 |
-| 100 | 1 | low | 20.18 | 11.81 |
+| 100 | 1 | low | 20.21 | 11.81 |
 | 101 | 0 | high | 0.013 | 0.016 |
 | 110 | 0 | high | 0.016 | 0.021 |
-| 111 | 1 | low | 20.18 | 11.80 |
+| 111 | 1 | low | 20.20 | 11.80 |
 
 So the restorer's speed costs about 20 uA at typ (24 uW at 1.2 V) in half the states, against
 tens of nA of leakage in the other half. At the slow corner the current is lower (VBN 0.605 V

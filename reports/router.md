@@ -46,5 +46,6 @@ Router Metal2 is an OBS that costs the block router a track; straps are pins.
 |---|---|---|
 | BIAS | 0.00 | 10.08 |
 | FA_CSINK_X1 | 26.48 | 26.48 |
+| FA_CSRC_X1 | 24.09 | 24.09 |
 | FILL | 0.00 | 0.00 |
 | TAP | 0.00 | 0.00 |
