@@ -99,15 +99,20 @@ def _one_piece(drawing, layer):
     return region(drawing.on(layer)).count() == 1
 
 
-def test_same_net_contacts_keep_cnt_b():
-    # two contacts of A on one row, 0.12 um apart: one is left out, and A's Metal1 and
-    # GatPoly stay one piece each over the one that is drawn
-    xs, ys = [0.3, 0.42], [1.26]
-    grid = G.Grid(xs, ys, [], name="close_contacts")
+def two_contacts(gap):
+    """A's Metal1 and GatPoly on two columns `gap` apart on one row, a contact on each."""
+    grid = G.Grid([0.3, round(0.3 + gap, 3)], [1.26], [], name="two_contacts")
     m1 = [(G.M1, 0, 0), (G.M1, 1, 0)]
     poly = [(G.POLY, 0, 0), (G.POLY, 1, 0)]
     done = {"A": (set(m1 + poly), {(m1[0], poly[0]), (m1[1], poly[1]), (m1[0], m1[1]), (poly[0], poly[1])})}
     drawing, _ = G._draw(grid, done)
+    return drawing
+
+
+def test_same_net_contacts_keep_cnt_b():
+    # two contacts of A 0.12 um apart: one is left out, and A's Metal1 and GatPoly stay one
+    # piece each over the one that is drawn
+    drawing = two_contacts(0.12)
     assert len(drawing.on("Cont")) == 1
     assert all(gap >= R.Cnt_b - 1e-9 for gap in _cut_gaps(drawing, "Cont", R.Cnt_a))
     assert _one_piece(drawing, "Metal1") and _one_piece(drawing, "GatPoly")
@@ -115,13 +120,7 @@ def test_same_net_contacts_keep_cnt_b():
 
 def test_same_net_contacts_apart_are_both_drawn():
     # just past Cnt.b (centres Cnt.a + Cnt.b apart) both contacts stay
-    xs, ys = [0.3, round(0.3 + R.Cnt_a + R.Cnt_b, 3)], [1.26]
-    grid = G.Grid(xs, ys, [], name="apart_contacts")
-    m1 = [(G.M1, 0, 0), (G.M1, 1, 0)]
-    poly = [(G.POLY, 0, 0), (G.POLY, 1, 0)]
-    done = {"A": (set(m1 + poly), {(m1[0], poly[0]), (m1[1], poly[1]), (m1[0], m1[1]), (poly[0], poly[1])})}
-    drawing, _ = G._draw(grid, done)
-    assert len(drawing.on("Cont")) == 2
+    assert len(two_contacts(R.Cnt_a + R.Cnt_b).on("Cont")) == 2
 
 
 def test_same_net_vias_keep_v1_b():

@@ -85,20 +85,20 @@ those of BIAS, TAP and FILL in `reports/bias.md`.
 
 ## 5. CI steps
 
-The times below come from one run of `.ci/run` on the commit that placed FA_CSINK_X1 by the
-room search, in a clean clone with an empty HOME, on an 8-core machine pinned to 2 cores with
-`taskset -c 0,1`. That run took 459 s in all. The Debian packages were already installed on
-that machine, so on a new machine `apt-get update` and the install add their download time.
-The table gives each step's budget and its measured time, both on 2 cores.
+The times below come from one run of `.ci/run` on the commit that added FA_CSRC_X1, in a clean
+clone with an empty HOME, on an 8-core machine pinned to 2 cores with `taskset -c 0,1`. That run
+took 655 s in all. The Debian packages were already installed on that machine, so on a new
+machine `apt-get update` and the install add their download time. The table gives each step's
+budget and its measured time, both on 2 cores.
 
 | step | budget | measured |
 |---|---|---|
-| apt and pip installs, then every cell's GDS and LEF (`make`) | 4 min + 2 min | 44 s |
-| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, and the schematic benches of FA_CSINK_X1 | 8 min | 255 s |
-| signoff run vosum.toml, planted faults included | 25 min | about 160 s |
+| apt and pip installs, then every cell's GDS and LEF (`make`) | 4 min + 2 min | 68 s |
+| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, and the schematic benches of both adders | 8 min | 341 s |
+| signoff run vosum.toml, five planted faults included | 25 min | about 245 s |
 | pending print | 1 min | under 1 s |
 
-In that run FA_CSINK_X1's build took about 25 s of the `make` step, spent in the grid router's
-negotiation. pytest reads the cells from `build/cells/`; it builds them again once, for the
-off-grid check, and builds five perturbations of FA_CSINK_X1's plan, about 90 s on 2 workers.
-Each planted layout fault rebuilds FA_CSINK_X1 alone.
+Each adder's build takes about 25 s of the `make` step, spent in the grid router's negotiation.
+pytest reads the cells from `build/cells/`; it builds them again once, for the off-grid check,
+and builds five perturbations of FA_CSINK_X1's plan, about 90 s on 2 workers. Each planted
+layout fault rebuilds only its own cell.
