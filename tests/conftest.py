@@ -12,6 +12,18 @@ sys.path.insert(0, str(ROOT))
 CELLS = ("BIAS", "TAP", "FILL", "FA_CSINK_X1", "FA_CSRC_X1")
 
 
+def listed(path, names):
+    """A list of misses: name -> reason, each name one of names; a missing file fails."""
+    assert path.exists(), f"{path}: missing (list nothing rather than delete it)"
+    out = {}
+    for line in path.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            name, _, why = line.partition(" ")
+            assert name in names and why.strip(), f"{path}: {line!r} needs one of {sorted(names)} and a reason"
+            out[name] = why.strip()
+    return out
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT

@@ -6,16 +6,16 @@
 # keep their pins' access columns and are clean in the kit's DRC deck count as passing. The
 # ones that do not stand in tests/PLACEMENT_MISSES with their reason; the list must be exact,
 # and there is no bar on how many pass.
-import importlib.util
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
 
 import pytest
 
 from vosum import place
-from vosum.cell import ROOT
+from vosum.cell import ROOT, generator_module
 from vosum.drawing import Drawing
 
+from conftest import listed
 from kitdrc import deck_command, report  # noqa: E402
 
 CELL = "FA_CSINK_X1"
@@ -23,14 +23,6 @@ MISSES = ROOT / "tests" / "PLACEMENT_MISSES"
 WORKERS = 2            # builds at once
 STEP_Y = 8.0           # um between the built cells in the DRC run's top cell
 DECK_TIMEOUT = 300     # s; a deck run past it is a failure
-
-
-def generator():
-    path = ROOT / "cells" / CELL / f"{CELL}.py"
-    spec = importlib.util.spec_from_file_location(f"plan_{CELL}", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def perturbations(plan):
@@ -49,17 +41,6 @@ def perturbations(plan):
     return out
 
 
-def listed_misses():
-    assert MISSES.exists(), f"{MISSES}: missing (list no perturbation rather than delete it)"
-    out = {}
-    for line in MISSES.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            name, _, why = line.partition(" ")
-            assert why.strip(), f"{MISSES}: {line!r} needs a reason"
-            out[name] = why.strip()
-    return out
-
-
 def _build(item):
     name, (rooms, groups) = item
     return name, place.attempt(CELL, rooms, rounds=place.SEARCH_ROUNDS, segments=groups)
@@ -67,7 +48,7 @@ def _build(item):
 
 @pytest.fixture(scope="module")
 def outcomes(tmp_path_factory):
-    cases = perturbations(generator())
+    cases = perturbations(generator_module(CELL))
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         built = dict(pool.map(_build, sorted(cases.items())))
     # one run of the kit's deck over every perturbation that built, each in a band of its own
@@ -110,7 +91,6 @@ def test_perturbations_as_listed(outcomes):
     print(f"\n{passing} of {len(built)} perturbations of {CELL} converge, keep their pins and pass the kit's DRC")
     for name, why in failing.items():
         print(f"  miss {name}: {why}")
-    listed = listed_misses()
-    assert set(listed) <= set(built), f"{MISSES} lists {sorted(set(listed) - set(built))}, no perturbation"
-    assert set(failing) == set(listed), \
-        f"failing {sorted(failing)}, listed {sorted(listed)}: update {MISSES} with the reasons above"
+    misses = listed(MISSES, set(built))
+    assert set(failing) == set(misses), \
+        f"failing {sorted(failing)}, listed {sorted(misses)}: update {MISSES} with the reasons above"

@@ -5,6 +5,7 @@ import re
 import subprocess
 
 import pytest
+from conftest import listed
 
 from vosum import sizing as S
 from vosum.cdl import read_cdl
@@ -147,17 +148,6 @@ def report_of(cell):
 SIZING_MISSES = ROOT / "tests" / "SIZING_MISSES"
 
 
-def sizing_misses():
-    assert SIZING_MISSES.exists(), f"{SIZING_MISSES}: missing (list no cell rather than delete it)"
-    out = {}
-    for line in SIZING_MISSES.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            cell, _, why = line.partition(" ")
-            assert cell in ADDERS and why.strip(), f"{SIZING_MISSES}: {line!r} needs an adder and a reason"
-            out[cell] = why.strip()
-    return out
-
-
 @pytest.mark.parametrize("cell", ADDERS)
 def test_committed_sizes_are_the_chosen_point(cell):
     plan = S.load_plan(ROOT / "cells" / cell / "sizing.toml")
@@ -167,7 +157,7 @@ def test_committed_sizes_are_the_chosen_point(cell):
     sizes = dict(S.points(plan))[tuple(int(i) for i in tag[1:])]
     cdl = ROOT / "cells" / cell / f"{cell}.cdl"
     drawn = {d.name: (d.w, d.l) for d in read_cdl(cdl, cell).devices}
-    if cell in sizing_misses():
+    if cell in listed(SIZING_MISSES, ADDERS):
         assert {d: drawn[d] for d in sizes} != sizes, f"{cell} has its chosen sizes now: take it off {SIZING_MISSES}"
     else:
         assert {d: drawn[d] for d in sizes} == sizes

@@ -428,8 +428,8 @@ def grouped_cell(name, groups, rooms, pins, root=ROOT):
     return c
 
 
-def load_generator(name, root=ROOT):
-    """Import cells/NAME/NAME.py and return its build()."""
+def generator_module(name, root=ROOT):
+    """Import cells/NAME/NAME.py, which must define build()."""
     path = Path(root) / "cells" / name / f"{name}.py"
     if not path.exists():
         raise CellError(f"{path}: no generator for cell {name}")
@@ -438,12 +438,13 @@ def load_generator(name, root=ROOT):
     spec.loader.exec_module(mod)
     if not hasattr(mod, "build"):
         raise CellError(f"{path}: has no build()")
-    return mod.build
+    return mod
+
 
 
 def build(name, root=ROOT):
     """Build cell NAME, and check its devices and nets against its CDL."""
-    cell = load_generator(name, root)()
+    cell = generator_module(name, root).build()
     sub = read_cdl(Path(root) / "cells" / name / f"{name}.cdl", name)
     check_against_cdl(cell, sub)
     return cell

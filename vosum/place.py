@@ -13,7 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 from vosum import template as T
-from vosum.cell import ROOT, CellError, check_against_cdl, load_generator
+from vosum.cell import ROOT, CellError, check_against_cdl, generator_module
 from vosum.cdl import read_cdl
 from vosum.router import RouteError
 
@@ -45,15 +45,17 @@ def attempt(name, rooms, rounds=SEARCH_ROUNDS, segments=None):
     after `rounds` rounds."""
     from vosum import gridroute
     from vosum.pinaccess import short_pins
-    gridroute.ITERATIONS = rounds
-    make = load_generator(name)
+    make = generator_module(name).build
     result = Attempt(tuple(rooms))
+    bound, gridroute.ITERATIONS = gridroute.ITERATIONS, rounds
     try:
         cell = make(list(rooms)) if segments is None else make(list(rooms), segments)
         check_against_cdl(cell, read_cdl(ROOT / "cells" / name / f"{name}.cdl", name))
     except RouteError as e:
         result.error = str(e)
         return result
+    finally:
+        gridroute.ITERATIONS = bound
     result.sites, result.rounds = cell.sites, cell.channel.rounds
     result.short = tuple(sorted(short_pins(cell)))
     result.cell = cell
@@ -131,13 +133,10 @@ def main(argv=None):
                         help="rooms to start from, in um (default: the generator's ROOMS)")
     parser.add_argument("--write", action="store_true", help="write the rooms found into cells/CELL/CELL.py")
     args = parser.parse_args(argv)
-    import importlib.util
     path = ROOT / "cells" / args.name / f"{args.name}.py"
     if not path.exists():
         raise PlaceError(f"{path}: no generator for cell {args.name}")
-    spec = importlib.util.spec_from_file_location(args.name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
+    module = generator_module(args.name)
     if not hasattr(module, "ROOMS"):
         raise PlaceError(f"{path}: a placed cell's generator defines ROOMS")
     found, steps = search(args.name, args.start or module.ROOMS, args.workers)
