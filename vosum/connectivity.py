@@ -10,6 +10,7 @@ import networkx as nx
 CONDUCTORS = ("Metal1", "Metal2", "GatPoly", "Activ")
 CUTS = {"Via1": (("Metal1",), ("Metal2",)), "Cont": (("Metal1",), ("GatPoly", "Activ"))}
 LABEL_LAYER = {"Metal1_text": "Metal1", "Metal2_text": "Metal2"}
+BIN = 1.0          # um
 
 
 class ConnectivityError(Exception):
@@ -83,11 +84,19 @@ def graph(drawing):
                     break
                 if _touch(bi, bj):
                     g.add_edge(i, j)
+    # shapes in columns BIN um wide, so that a cut is tried only against shapes near it
+    bins = defaultdict(list)
+    for layer in CONDUCTORS:
+        for i in by[layer]:
+            b = nodes[i][1]
+            for k in range(int(b[0] // BIN), int(b[2] // BIN) + 1):
+                bins[layer, k].append(i)
     for cut, (upper, lower) in CUTS.items():
         for v in by[cut]:
             bv = nodes[v][1]
+            near = range(int(bv[0] // BIN), int(bv[2] // BIN) + 1)
             for side in (upper, lower):
-                hits = [i for lay in side for i in by[lay] if _touch(bv, nodes[i][1])]
+                hits = sorted({i for lay in side for k in near for i in bins[lay, k] if _touch(bv, nodes[i][1])})
                 if not hits:
                     raise ConnectivityError(f"{cut} at ({bv[0]}, {bv[1]}) has no {' or '.join(side)} with it")
                 g.add_edges_from((v, i) for i in hits)
@@ -104,8 +113,11 @@ def nets(drawing, terminals=()):
             comp_of[i] = n
     names = defaultdict(set)
     points = [(lb.text, LABEL_LAYER[lb.layer], lb.x, lb.y) for lb in drawing.labels if lb.layer in LABEL_LAYER]
+    on_layer = defaultdict(list)
+    for i, data in g.nodes(data=True):
+        on_layer[data["layer"]].append((i, data["box"]))
     for net, layer, x, y in list(points) + list(terminals):
-        hit = [i for i in g.nodes if g.nodes[i]["layer"] == layer and _inside((x, y), g.nodes[i]["box"])]
+        hit = [i for i, box in on_layer[layer] if _inside((x, y), box)]
         if not hit:
             raise ConnectivityError(f"{net} at ({x}, {y}) is on no {layer}")
         names[comp_of[hit[0]]].add(net)
