@@ -5,7 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PY := .venv/bin/python
-CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1
+CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
 .PHONY: all venv gds reports place sizing test pytest signoff pending clean $(CELLS)
 
@@ -33,7 +33,7 @@ gds: $(CELLS:%=build/cells/%.pickle)
 reports: gds
 	$(PY) -m vosum.cases report
 
-ADDERS := FA_CSINK_X1 FA_CSRC_X1
+ADDERS := FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
 # room between an adder's device groups: outside CI, a few minutes each on 8 cores
 place: $(ADDERS:%=place-%)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-CELLS = ("BIAS", "TAP", "FILL", "FA_CSINK_X1", "FA_CSRC_X1")
+CELLS = ("BIAS", "TAP", "FILL", "FA_CSINK_X1", "FA_CSRC_X1", "FA_CPL_X1")
 
 
 def listed(path, names):

@@ -14,7 +14,7 @@ from vosum.spice import subckt
 
 CELL = "FA_CSINK_X1"
 CORNER = "slow_1p08V_125C"
-BOUND_PCT = S.bound("csink_s_co_load", ROOT / "signoff" / "vosum.toml")
+BOUND_PCT = S.bound("csink_s_co_load")
 
 
 def deck(cell_text):

@@ -50,6 +50,18 @@ def test_bound_is_the_locked_row(plan):
     assert plan.bound_mv == 50.0
 
 
+def test_bound_of_a_project_row(tmp_path):
+    # a row of the project's own configuration when the locked file lacks it; a row in neither fails
+    locked, own = tmp_path / "locked.toml", tmp_path / "own.toml"
+    locked.write_text('[[spec]]\nname = "a_swing"\nmax = 50\n')
+    own.write_text('[[spec]]\nname = "b_swing"\nmax = 40\n')
+    assert S.bound("b_swing", (locked, own)) == 40.0
+    assert S.bound("a_swing", (locked, own)) == 50.0
+    with pytest.raises(S.SizingError, match="no row c_swing"):
+        S.bound("c_swing", (locked, own))
+    assert S.bound("cpl_full_swing") == 50.0
+
+
 def test_just_past_the_bound_is_a_miss(plan):
     assert not S.summary(plan, runs(51.0), "p")["meets"]
     assert S.summary(plan, runs(50.0), "p")["meets"]
@@ -138,7 +150,7 @@ def test_grid_has_every_combination(plan):
     assert len(pts) == count and len({c for c, _ in pts}) == count
 
 
-ADDERS = ("FA_CSINK_X1", "FA_CSRC_X1")
+ADDERS = ("FA_CSINK_X1", "FA_CSRC_X1", "FA_CPL_X1")
 
 
 def report_of(cell):

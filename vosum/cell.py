@@ -18,6 +18,7 @@ from vosum.template import snap
 
 ROOT = Path(__file__).resolve().parent.parent
 PIN_ROW = 0.5      # where pin bars go first, as a share of the channel's rows from its bottom
+ACCESS = "(access)"   # holder of a pin's Metal2 access columns, a name no net of a CDL can have
 
 
 class CellError(Exception):
@@ -199,10 +200,11 @@ class Cell:
         self.channel = res
         return res
 
-    def grid_route(self, wanted, pins=()):
+    def grid_route(self, wanted, pins=(), hold_access=False):
         """Route the channel with vosum.gridroute (Metal1, GatPoly, Metal2): wanted as for
         route_channel; each net of pins gets a Via1-wide Metal1 bar over two Metal2 columns,
-        which becomes its pin. Returns the Routed result."""
+        which becomes its pin. The Metal2 of those columns beside the bar costs more, or with
+        hold_access is held from every net. Returns the Routed result."""
         devs = {inst: (m, nets) for inst, m, nets in self.devices}
         nm = [m for m, _ in devs.values() if m.kind == "nmos"]
         pm = [m for m, _ in devs.values() if m.kind == "pmos"]
@@ -288,8 +290,11 @@ class Cell:
         avoid = set()
         for row, c0, c1 in grid.bars.values():
             for x in T.m2_columns(xs[c0] - gridroute.HALF[gridroute.M1], xs[c1] + gridroute.HALF[gridroute.M1]):
-                # the cell's Metal2 there would close a Via1 site: it costs more
+                # the cell's Metal2 there would close a Via1 site: it costs more, or is held
                 avoid.update((gridroute.M2, col[x], r) for r in (row - 1, row, row + 1) if 0 <= r < len(ys))
+        if hold_access:
+            for n in sorted(avoid):
+                grid.obstacles.setdefault(n, ACCESS)
         grid.avoid = frozenset(avoid)
         res = gridroute.route(grid)
         self.drawing.extend(res.drawing)
@@ -383,12 +388,12 @@ def strip_size(name, sizes, items, kind):
     return widths.pop(), [sizes[device(inst)][1] for inst, _ in items]
 
 
-def grouped_cell(name, groups, rooms, pins, root=ROOT):
+def grouped_cell(name, groups, rooms, pins, root=ROOT, hold_access=False):
     """A cell of device groups from the left, each an NMOS strip under a PMOS strip, with
     `rooms` um after each, sizes from the CDL, wired by the grid router. A group is (NMOS
     strip, PMOS strip), each (items, region nets, tied, bare) or None; items are (instance,
     gate net) left to right, a device of several fingers as INST.1, INST.2, and the regions
-    hold one more net than the items."""
+    hold one more net than the items. hold_access as for Cell.grid_route."""
     if len(rooms) != len(groups):
         raise CellError(f"{name}: {len(rooms)} rooms for {len(groups)} device groups")
     sub = read_cdl(Path(root) / "cells" / name / f"{name}.cdl", name)
@@ -424,7 +429,7 @@ def grouped_cell(name, groups, rooms, pins, root=ROOT):
                     if region not in bare and nets[region] not in ("VDD", "VSS") and \
                             (inst, f"r{r}") not in wanted and not (r == 0 and k > 0):
                         wanted.append((inst, f"r{r}"))
-    c.grid_route(wanted, pins=pins)
+    c.grid_route(wanted, pins=pins, hold_access=hold_access)
     return c
 
 

@@ -21,6 +21,7 @@ from vosum.spice import subckt
 SUPPLIES = ("VDD", "VSS")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 LIMITS = ROOT / "signoff" / "vosum.limits.toml"
+CONFIG = ROOT / "signoff" / "vosum.toml"
 RUN_LIMIT_S = 900    # one ngspice run; a run past it has hung
 
 
@@ -104,15 +105,16 @@ def load_plan(path):
                 raw["margin_corner"], raw.get("stand_in", {}), tuple(off), float(raw["off_max_ua"]))
 
 
-def bound(row, limits=LIMITS):
-    """The max of a row of the locked specification."""
-    spec = tomllib.loads(Path(limits).read_text())
-    for s in spec.get("spec", []):
-        if s["name"] == row:
-            if "max" not in s:
-                raise SizingError(f"{limits}: row {row} has no max")
-            return float(s["max"])
-    raise SizingError(f"{limits}: no row {row}")
+def bound(row, files=(LIMITS, CONFIG)):
+    """The max of a row of the locked specification, or of the project's own rows."""
+    for path in files:
+        spec = tomllib.loads(Path(path).read_text())
+        for s in spec.get("spec", []):
+            if s["name"] == row:
+                if "max" not in s:
+                    raise SizingError(f"{path}: row {row} has no max")
+                return float(s["max"])
+    raise SizingError(f"{', '.join(str(f) for f in files)}: no row {row}")
 
 
 def points(plan):
@@ -190,7 +192,17 @@ def with_models(corner, bench, cells):
 
 def deck(plan, corner, body):
     """The swing bench at one corner for the resized cell: BIAS's schematic beside it."""
-    return with_models(corner, swing_bench().deck([(plan.cell_prefix, plan.cell)]), [body])
+    bench = swing_bench()
+    return with_models(corner, bench.deck([adder(plan, bench)]), [body])
+
+
+def adder(plan, bench=None):
+    """The swing bench's description of the plan's cell."""
+    bench = bench or swing_bench()
+    found = [a for a in bench.CELLS if a.cell == plan.cell and a.name == plan.cell_prefix]
+    if not found:
+        raise SizingError(f"the swing bench has no adder {plan.cell} named {plan.cell_prefix!r}")
+    return found[0]
 
 
 def tag(combo):
@@ -324,6 +336,7 @@ def nearest(rows):
 # -- report ------------------------------------------------------------------------------------
 def report(plan, rows, caps, chosen, run_name, extracted):
     knob_names = [k[0] for k in plan.knobs]
+    nodes = " and ".join(", ".join(n for n, _ in adder(plan).restored).rsplit(", ", 1))
     size = lambda sizes, devices: "/".join(f"{sizes[d][0]:g}" for d in devices) + \
         ("" if all(abs(sizes[d][1] - R.Gat_a) < 1e-9 for d in devices) else " L " + "/".join(f"{sizes[d][1]:g}" for d in devices))
     lines = [f"# Sizing of {plan.cell}", "",
@@ -334,7 +347,7 @@ def report(plan, rows, caps, chosen, run_name, extracted):
              f"`{extracted}` (coupling capacitance counted whole, to ground). The swing bench "
              f"(benches/swing.py) runs at both corners of the specification, and once more at "
              f"{plan.margin_corner} with the wiring of " + ", ".join(f"{n} times {f:g}" for n, f in sorted(plan.margin.items())) +
-             " (the margin case). A point meets the bound when S and CO are within "
+             " (the margin case). A point meets the bound when " + ("S, SN, CO and CON are" if adder(plan).dual else "S and CO are") + " within "
              f"{plan.bound_mv:g} mV of their rail 2 ns after each of the 56 input changes in all three runs, "
              f"and its restorer releases: in the vectors where the restorer is meant to be off "
              f"(A B CI = " + ", ".join(f"{v >> 2 & 1}{v >> 1 & 1}{v & 1}" for v in plan.off_vectors) +
@@ -355,9 +368,9 @@ def report(plan, rows, caps, chosen, run_name, extracted):
         vals = "; ".join(size(dict(zip(devices, v)), devices) for v in values)
         lines.append(f"| {name} | {' '.join(devices)} | {vals} |")
     lines += ["", "## 3. Results", "",
-              "Deficit is the worst distance of S and CO from their rail 2 ns after a change (mV); "
-              "settle is the latest time after a change at which S or CO is still 50 mV off its rail (ps); "
-              "the step is SI's longest stay between 25 % of VDD and VDD - 50 mV (ps); IDD is the largest "
+              "Deficit is the worst distance of an output from its rail 2 ns after a change (mV); "
+              "settle is the latest time after a change at which an output is still 50 mV off its rail (ps); "
+              f"the step is the longest stay of {nodes} between 25 % of VDD and VDD - 50 mV as it rises (ps); IDD is the largest "
               "static current from VDD over the 8 input vectors (uA); off IDD is the largest in the vectors "
               "where the restorer is meant to be off, over all three runs (uA).", "",
               "| point | " + " | ".join(knob_names) +
@@ -385,8 +398,8 @@ def report(plan, rows, caps, chosen, run_name, extracted):
     lines += ["| figure | typ 1.20 V 25 C | slow 1.08 V 125 C | slow, margin wiring |", "|---|---|---|---|"]
     for fig, label, fmt in (("deficit_mv", "worst distance from the rail 2 ns after a change (mV)", ".1f"),
                             ("settle_ps", "latest settle to 50 mV (ps)", ".0f"),
-                            ("step_ps", "SI step duration (ps)", ".0f"),
-                            ("step_v", "SI step height (V)", ".3f"),
+                            ("step_ps", f"step duration of {nodes} (ps)", ".0f"),
+                            ("step_v", f"step height of {nodes} (V)", ".3f"),
                             ("idd_max_ua", "largest static current (uA)", ".2f"),
                             ("idd_min_ua", "least static current (uA)", ".3f")):
         lines.append(f"| {label} | " + " | ".join(

@@ -45,6 +45,7 @@ Router Metal2 is an OBS that costs the block router a track; straps are pins.
 | cell | router Metal2 (um) | all Metal2 (um) |
 |---|---|---|
 | BIAS | 0.00 | 10.08 |
+| FA_CPL_X1 | 26.61 | 26.61 |
 | FA_CSINK_X1 | 26.48 | 26.48 |
 | FA_CSRC_X1 | 24.09 | 24.09 |
 | FILL | 0.00 | 0.00 |
