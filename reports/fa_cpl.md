@@ -120,9 +120,14 @@ once more, and it chose p111 again. The report is that second run's.
 Once a pair has settled, its low node turns on the pull-up of the high node, the high node
 turns off the pull-up of the low node, and no path from VDD is left on. The swing bench reads each vector's
 current 0.1 ns before the end of its last stay, from a VDD source of the cell's own. It reads
-under 8 nA in every vector at typ (0.2 to 7.7 nA) and under 1.2 nA at slow (0.5 to 1.2 nA),
-against about 1 uA for FA_CSRC_X1's source and 20 uA for FA_CSINK_X1's sink in half their
-states.
+0.2 to 7.7 nA at typ and 0.5 to 1.2 nA at slow, against about 1 uA for FA_CSRC_X1's source and
+20 uA for FA_CSINK_X1's sink in half their states.
+
+A DC operating point of the schematic in each of the 8 vectors (a probe, not kept) gives 0.19
+to 0.20 nA at typ and 1.05 to 1.08 nA at slow, the leakage of its 30 devices. The bench's
+larger readings at typ, 4.7 to 7.7 nA in the four vectors with S = 1, are therefore a tail of
+the last change still flowing 3.9 ns after it, not a static path; a leakage figure for the
+datasheet has to come from a DC bench, which is the open leakage study.
 
 ## 6. Ports
 
