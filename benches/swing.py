@@ -11,11 +11,11 @@ from pathlib import Path
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "vosum.limits.toml"
 STEP_NS = 4.0        # per vector: long enough to settle before the next change
 SAMPLE_PS = 5        # uniform time step after linearize, for the sums over the waveform
-READ_NS = 2.0        # when the locked rows read S and CO after a change
+READ_NS = 2.0        # when the full-swing rows read the outputs after a change
 SETTLE_MV = next(s["max"] for s in tomllib.loads(LIMITS.read_text())["spec"]
                  if s["name"] == "csink_full_swing")   # the locked rows' bound
 TR_PS = 50           # input edge, 0 to 100 %
-CLOAD_FF = 20        # on S and CO: four INV_X1 inputs and a routed wire
+CLOAD_FF = 20        # on every output: four INV_X1 inputs and a routed wire
 IDD_BEFORE_NS = 0.1  # the static current is read this long before the next change
 
 
