@@ -336,7 +336,11 @@ def nearest(rows):
 # -- report ------------------------------------------------------------------------------------
 def report(plan, rows, caps, chosen, run_name, extracted):
     knob_names = [k[0] for k in plan.knobs]
-    nodes = " and ".join(", ".join(n for n, _ in adder(plan).restored).rsplit(", ", 1))
+    bench = swing_bench()
+    cell = adder(plan, bench)
+    listing = lambda names: " and ".join(", ".join(names).rsplit(", ", 1))
+    nodes = listing(n for n, _ in cell.restored)
+    outputs = listing(pin for pin, _ in bench.outputs(cell, 0))
     size = lambda sizes, devices: "/".join(f"{sizes[d][0]:g}" for d in devices) + \
         ("" if all(abs(sizes[d][1] - R.Gat_a) < 1e-9 for d in devices) else " L " + "/".join(f"{sizes[d][1]:g}" for d in devices))
     lines = [f"# Sizing of {plan.cell}", "",
@@ -347,7 +351,7 @@ def report(plan, rows, caps, chosen, run_name, extracted):
              f"`{extracted}` (coupling capacitance counted whole, to ground). The swing bench "
              f"(benches/swing.py) runs at both corners of the specification, and once more at "
              f"{plan.margin_corner} with the wiring of " + ", ".join(f"{n} times {f:g}" for n, f in sorted(plan.margin.items())) +
-             " (the margin case). A point meets the bound when " + ("S, SN, CO and CON are" if adder(plan).dual else "S and CO are") + " within "
+             f" (the margin case). A point meets the bound when {outputs} are within "
              f"{plan.bound_mv:g} mV of their rail 2 ns after each of the 56 input changes in all three runs, "
              f"and its restorer releases: in the vectors where the restorer is meant to be off "
              f"(A B CI = " + ", ".join(f"{v >> 2 & 1}{v >> 1 & 1}{v & 1}" for v in plan.off_vectors) +
