@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds views reports place sizing test pytest signoff pending clean $(CELLS)
+.PHONY: all venv gds views reports place sizing test pytest block signoff pending clean $(CELLS)
 
 PACKAGE := $(wildcard vosum/*.py vosum/views/*.py)
 
@@ -56,17 +56,43 @@ sizing-%: gds
 	signoff extract signoff/vosum.toml $*
 	$(PY) -m vosum.sizing $*
 
-pytest: gds
+# rca8_all placed and routed by OpenROAD from the cells in build/, one Tcl file per step; each
+# step's log and wall time stay in build/block/
+BLOCK := build/block
+FLOW := blocks/rca8/flow
+BLOCK_LEFS := $(CELLS:%=$(CURDIR)/build/lef/cells/%.lef)
+BLOCK_ENV := BLOCK=$(CURDIR)/$(BLOCK) FLOW=$(CURDIR)/$(FLOW) \
+	TECH_LEF=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+	SITE_LEF=$(CURDIR)/build/lef/vosum_site.lef CELL_LEFS="$(BLOCK_LEFS)"
+# step name, command: the command's output goes to the step's log, its seconds to STEP.seconds
+timed = @start=$$(date +%s.%N); $(2) > $(BLOCK)/$(1).log 2>&1 || { tail -20 $(BLOCK)/$(1).log; \
+	echo "$(1) failed: see $(BLOCK)/$(1).log"; exit 1; }; \
+	echo "$$start $$(date +%s.%N)" | awk '{ printf "%.1f\n", $$2 - $$1 }' > $(BLOCK)/$(1).seconds; \
+	echo "$(1): $$(cat $(BLOCK)/$(1).seconds) s"
+OPENROAD = $(BLOCK_ENV) openroad -no_init -threads $$(nproc) -exit $(FLOW)
+
+block: gds
+	mkdir -p $(BLOCK)
+	$(PY) blocks/rca8/rca8.py --lef build/lef/cells --out $(BLOCK)
+	$(call timed,1_floorplan,$(OPENROAD)/1_floorplan.tcl)
+	$(call timed,2_pdn,$(OPENROAD)/2_pdn.tcl)
+	$(call timed,3_route,$(OPENROAD)/3_route.tcl)
+	$(call timed,4_finish,$(OPENROAD)/4_finish.tcl)
+	$(call timed,5_merge,$(PY) blocks/rca8/merge.py $(BLOCK)/6_final.def $(BLOCK)/6_final.gds \
+		--lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
+		build/lef/vosum_site.lef $(BLOCK_LEFS) --gds $(CELLS:%=build/gds/%.gds))
+
+pytest: gds block
 	$(PY) -m pytest -q tests
 
-signoff: gds
+signoff: gds block
 	signoff run signoff/vosum.toml
 
 pending:
 	@echo "== signoff/pending: open items"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: pytest signoff pending
+test: block pytest signoff pending
 
 clean:
 	rm -rf build
