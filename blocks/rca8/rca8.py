@@ -88,6 +88,9 @@ def build(cells=None, chains=CHAINS, bits=BITS):
         raise BlockError(f"{TOP}: the cell list lacks the row cells {', '.join(missing)}")
     if not isinstance(bits, int) or bits < 1:
         raise BlockError(f"{TOP}: a chain needs at least one bit, not {bits!r}")
+    twice = sorted({chain for chain in chains if list(chains).count(chain) > 1})
+    if twice:
+        raise BlockError(f"{TOP}: variant {', '.join(twice)} named twice; its instances and ports would repeat")
     block = Block(TOP)
     for chain in chains:
         if chain not in VARIANTS:
