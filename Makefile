@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds views reports place sizing test pytest block signoff pending clean $(CELLS)
+.PHONY: all venv gds views reports place sizing test pytest block block-report signoff pending clean $(CELLS)
 
 PACKAGE := $(wildcard vosum/*.py vosum/views/*.py)
 
@@ -81,6 +81,13 @@ block: gds
 	$(call timed,5_merge,$(PY) blocks/rca8/merge.py $(BLOCK)/6_final.def $(BLOCK)/6_final.gds \
 		--lef $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
 		build/lef/vosum_site.lef $(BLOCK_LEFS) --gds $(CELLS:%=build/gds/%.gds))
+	$(PY) blocks/rca8/placed.py $(BLOCK)/6_final.def --lef build/lef/cells
+	$(PY) blocks/rca8/report.py $(BLOCK)
+
+# the block's report names its run and its step times, so only this target copies it into
+# reports/, never views
+block-report: block
+	cp $(BLOCK)/rca8_block.md reports/rca8_block.md
 
 pytest: gds block
 	$(PY) -m pytest -q tests

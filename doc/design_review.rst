@@ -50,26 +50,31 @@ The findings follow, in the order of the shared review and then the project's ow
      - high
      - BIAS carries edge-to-edge Metal2 straps on VBN and VBP; the block flow places one BIAS
        per row in one column and re-runs ``add_global_connection`` after TAP and filler.
-     - ``tests/test_flip.py::test_stacked_bias_joins_rows``. The block part is open: the
-       block is not built.
+     - ``tests/test_flip.py::test_stacked_bias_joins_rows``; in the block, signoff
+       ``routed`` on rca8_all in ``make test`` (its LVS matches every device with VBN and VBP
+       each one net over nine rows, the TAP and FILL pins on them).
    * - O2a
      - A BIAS over another shifted by two sites puts the VBP strap on the VBN strap.
      - high
      - Every BIAS of a block stands in one column.
-     - ``tests/test_flip.py::test_bias_column_rule`` shows the short. The check on a placed
-       block is open: the block is not built.
+     - ``tests/test_flip.py::test_bias_column_rule`` shows the short;
+       ``blocks/rca8/placed.py`` checks the placed block in ``make block``, and
+       ``tests/test_rca8_placed.py`` fails a copy with the first or the last row's BIAS moved
+       by one site.
    * - O3
      - The block has no schematic, so it cannot be extracted or compared with ngspice.
      - high
      - ``rca8.py`` writes the block's CDL beside its Verilog.
-     - open: the block is not built.
+     - ``tests/test_rca8.py`` reads both files back and compares their instances and nets.
+       The extraction against the CDL is open until the block's own configuration exists.
    * - O4 = L5 = B2
      - CI skipped most of its work, and the whole of it would run over the time limit.
      - medium
      - Characterisation outside CI behind a layout fingerprint; one block; a CI budget per
        step, measured as each step lands.
-     - The README's CI table, measured on ``.ci/run``. Open for the steps not built (Liberty
-       freshness, the block, the STA comparison).
+     - The README's CI table, measured on ``.ci/run``, the block's place and route included.
+       Open for the steps not built (characterisation, the block's extraction and ripple
+       bench, the STA comparison).
    * - O5
      - Router Metal2 on a device column closes the Metal2 tracks that a pin needs.
      - medium
@@ -114,7 +119,8 @@ The findings follow, in the order of the shared review and then the project's ow
      - A block listed as a library cell gets the logic check over every input vector.
      - medium
      - Blocks live in their own analog configuration, never in the library's.
-     - open: the block is not built.
+     - rca8_all is the ``[routed]`` block of ``signoff/vosum.toml`` and no ``[[cell]]`` of
+       it, so no logic check runs on it. Its own configuration is open.
    * - B4, B5
      - The first issues each held several issues' work.
      - low

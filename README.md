@@ -12,7 +12,7 @@ findings, their fixes and the tests that cover them are kept in `doc/design_revi
 ## 1. Set-up and test
 
 The library is built and tested with two commands on a machine of the `chip` kind, which carries
-the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout.
+the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and OpenROAD.
 
     make
     make test
@@ -21,8 +21,8 @@ the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen and KLayout.
 `build/` and nowhere else. `make views` copies the views that `make` wrote into their committed
 places (`cells/NAME/NAME.lef`, `lef/vosum_site.lef`); a change that moves a view commits the copy
 with it, and signoff's `rebuilt` check fails a committed view that differs from its `build/` copy.
-`make test` runs pytest, then `signoff run signoff/vosum.toml`, and then prints the rows of
-`signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
+`make test` places and routes the block rca8_all (`make block`, section 5), runs pytest, then
+`signoff run signoff/vosum.toml`, and then prints the rows of `signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
 if `make` changed a tracked file, and runs `make test`. `PDK_ROOT` must name the folder that
 holds the kit; `make` stops with a message when it is not set.
 
@@ -62,6 +62,7 @@ The next table gives what each folder holds.
 | `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), the BBL-PT adders' device groups (`bblpt.py`), room search (`place.py`), sizing grid (`sizing.py`), LEF writer |
 | `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated into `build/`, copied here by `make views`), `NAME.v` (the functional model), `sizing.toml` (the sizing grid, where the cell has one) |
 | `lef/` | `vosum_site.lef` (generated into `build/`, copied here by `make views`) |
+| `blocks/rca8/` | the block rca8_all: `rca8.py` (its Verilog, CDL and placement plan), `flow/` (the OpenROAD steps in Tcl), `merge.py` (the routed DEF merged with the cells' GDS in KLayout), `placed.py` (the bias column and row checks of the placed block), `report.py` (`reports/rca8_block.md`) |
 | `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`, all three adders from ideal inputs), `swing_driven.sp` (written by `swing.py`, FA_CPL_X1 with its inputs driven by inverters, each complement 20 ps late) and `coload.sp` (S against the load of CO) |
 | `doc/` | `design_review.rst`, the table of review findings with the fix and the test or run that covers each |
 | `signoff/` | `vosum.toml`, the locked `vosum.limits.toml`, and `pending` |
@@ -93,7 +94,27 @@ pass network is 2.0 um wide, in five fingers a device, which doubled its width.
 FA_CPL_X1 is the 30-device cascade of three CPL gates, not the specification's 32-device CPL
 adder, which stands in `signoff/pending` too.
 
-## 5. CI steps
+## 5. The rca8_all block
+
+`make block` builds the block rca8_all in `build/block/` and is part of `make test`. In it the
+three central adders each form an 8-bit ripple chain, the carry-out of bit i driving the
+carry-in of bit i+1 (FA_CPL_X1's complement carry too). The complement inputs of the CPL chain
+are block ports until the library has an inverter. `blocks/rca8/rca8.py` writes the block's flat
+Verilog, the same netlist as CDL with each instance in its cell's CDL port order, and the
+placement plan. Each row holds a TAP at both ends, one BIAS in a column shared by every row, and
+the adders in chain order, and the rows alternate between R0 and MX. The flow reads the kit's
+technology LEF and the cells' LEF from `build/`, routes on Metal2 to Metal5, puts FILL in the
+gaps and writes the ODB, the DEF and a GDS that KLayout merges with the cells' GDS. VDD and VSS
+run on the Metal1 rails, joined by Metal2 straps in the die margin beside the row ends. VBN and
+VBP are special nets that no router touches: each row's bias tracks run from TAP to TAP through
+every cell, and the stacked BIAS straps join the rows.
+
+signoff's `routed` check runs the kit's DRC and LVS on the merged GDS and compares each cell in
+it with the cell as now drawn; `blocks/rca8/placed.py` checks that every BIAS stands in one column
+and that every row is covered from end to end. The block's size, utilisation, wiring, routing
+violations and step times stand in `reports/rca8_block.md`, with the run that made them.
+
+## 6. CI steps
 
 The times below come from one run of `.ci/run` on the commit that widened FA_CSRC_X1's pass
 network and named it in the pending list (8729dfc), in a clean clone with an empty HOME and a
