@@ -1,10 +1,10 @@
 # rca8_all block
 
-This report was written on 2026-12-20 17:03 UTC by blocks/rca8/report.py from the folder
+This report was written on 2026-12-20 17:04 UTC by blocks/rca8/report.py from the folder
 build/block, which the command `make block` writes. The tree was at commit
-eb8ea2df41a865abd4eda1a8eb5936ade2487f2a (`git describe --always --dirty` gives eb8ea2d-dirty).
-The report's process could use 8 cores (os.sched_getaffinity), and OpenROAD ran the route step
-on 8 threads.
+bb704ef07f63f6917b5e147f20ac5ec6609c41ce (`git describe --always --dirty` gives bb704ef). The
+report's process could use 2 cores (os.sched_getaffinity), and OpenROAD ran the route step on 2
+threads.
 
 ## 1. Floorplan
 
@@ -77,12 +77,12 @@ command. The table below lists them.
 
 | step | wall time (s) |
 |---|---|
-| 1_floorplan | 0.5 |
+| 1_floorplan | 0.3 |
 | 2_pdn | 0.3 |
-| 3_route | 20.0 |
+| 3_route | 32.0 |
 | 4_finish | 0.2 |
-| 5_merge | 0.5 |
-| all steps | 21.5 |
+| 5_merge | 0.4 |
+| all steps | 33.2 |
 
 ## 5. Picture
 
