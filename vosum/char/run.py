@@ -1,0 +1,350 @@
+# ---------------------------------------------------------------------------------------------
+# run.py: characterisation runs, their readings and each cell's results
+# ---------------------------------------------------------------------------------------------
+import argparse
+import json
+import math
+import multiprocessing
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from vosum.char import deck as D
+from vosum.char.arcs import CELLS, NO_LOGIC, CharError, arcs, candidates, sense, worst
+from vosum.cores import usable_cores
+from vosum.rules import pdk_root
+
+ROOT = D.ROOT
+OUT = ROOT / "build" / "char"
+WORK = OUT / "work"
+RUN_LIMIT_S = 900            # one ngspice process; one past it has hung
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*(\S+)")
+ERROR = re.compile(r"^\s*Error\b|simulation\(s\) aborted|doAnalyses|out of interval|meas\w*\s.*fail",
+                   re.M | re.I)
+LEVEL_SHARE = 0.1           # an output must start and end within 10 % of its rails
+SWING_NS = 2.0              # the full-swing rows read the outputs 2 ns after an input change
+
+
+@dataclass
+class Job:
+    name: str                # folder under WORK
+    cell: str
+    corner: str
+    text: str
+    points: list             # [(candidate, slew, load)]; empty for an operating point
+
+
+def kit_grid(corner):
+    """Input transitions and loads (s, F) of the kit's 7 x 7 delay template at a corner."""
+    # stand-in until the Liberty module reads the kit's grid
+    name = {"typ_1p20V_25C": "typ_1p20V_25C", "slow_1p08V_125C": "slow_1p08V_125C"}[corner]
+    text = (pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{name}.lib").read_text()
+    block = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{(.*?)\}", text, re.S).group(1)
+    one = [float(v) * 1e-9 for v in re.search(r'index_1 \("([^"]*)"', block).group(1).split(",")]
+    two = [float(v) * 1e-12 for v in re.search(r'index_2 \("([^"]*)"', block).group(1).split(",")]
+    return one, two
+
+
+def read_log(path, text):
+    """Every 'name = number' line of a log; an ngspice error or a garbled figure fails."""
+    if ERROR.search(text):
+        raise CharError(f"{path}: ngspice reported an error or a measure that did not trigger")
+    out = {}
+    for line in text.splitlines():
+        m = FIGURE.match(line)
+        if not m:
+            continue
+        try:
+            out[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            raise CharError(f"{path}: cannot read the figure line {line.strip()!r}")
+    return out
+
+
+def run_job(job):
+    """One ngspice process in its own folder, one thread; returns the job and its figures."""
+    folder = WORK / job.corner / job.cell / job.name
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = pdk_root() / "libs.tech" / "ngspice"
+    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
+    (folder / "run.sp").write_text(job.text)
+    log = folder / "run.log"
+    log.unlink(missing_ok=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    try:
+        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                           timeout=RUN_LIMIT_S, env=env)
+    except subprocess.TimeoutExpired:
+        raise CharError(f"{folder / 'run.sp'}: ngspice did not finish")
+    text = r.stdout + r.stderr
+    log.write_text(text)
+    if r.returncode != 0:
+        raise CharError(f"{log}: ngspice exited with {r.returncode}")
+    return job, read_log(log, text)
+
+
+def run_all(jobs, cores=None):
+    """Jobs on a pool of the cores this process may use, with a progress line."""
+    cores = cores or usable_cores()
+    planned = sum(max(1, len(job.points)) for job in jobs)
+    done, results = 0, {}
+    with multiprocessing.Pool(min(cores, len(jobs)) or 1) as pool:
+        for job, figures in pool.imap_unordered(run_job, jobs):
+            done += max(1, len(job.points))
+            results[job.name, job.cell, job.corner] = figures
+            print(f"char: {done} of {planned} runs", file=sys.stderr, flush=True)
+    return results
+
+
+def reading(figures, index, candidate, corner, where):
+    """Times, charges and levels of point index, checked: the output must go rail to rail."""
+    def get(name):
+        key = f"{name}_{index}"
+        if key not in figures:
+            raise CharError(f"{where}: point {index} ({candidate.state()}) has no {name}")
+        return figures[key]
+    vdd = corner.vdd
+    before, after = get("before"), get("after")
+    start_level = 0 if candidate.edge == "rise" else vdd
+    end_level = vdd - start_level
+    if abs(before - start_level) > LEVEL_SHARE * vdd or abs(after - end_level) > LEVEL_SHARE * vdd:
+        raise CharError(f"{where}: point {index} ({candidate.state()}): {candidate.pin} goes from "
+                        f"{before:.3f} V to {after:.3f} V, not from rail to rail")
+    window = figures.get(f"point_{index}_window")
+    if window is None:
+        raise CharError(f"{where}: point {index} has no window")
+    return {"delay": get("tout") - get("tin"),
+            "transition": abs(get("tb") - get("ta")),
+            "crossing": get("tout") - D.LEAD,
+            "window": window,
+            "supplied": -get("qsupply"),
+            "static": -get("istatic"),
+            "charge": abs(get("qinput")),
+            "settle": get("settle") - D.LEAD}
+
+
+def energy(value, candidate, load, vdd, static, inputs):
+    """Internal energy of one output edge: the charge the supply gave over the window, less
+    the static current of the start vector until the output's 50 % crossing and of the end
+    vector after it, and less the load's C V^2 when the supply charged it."""
+    before, after = static[candidate.vector(False, inputs)], static[candidate.vector(True, inputs)]
+    standing = before * value["crossing"] + after * (value["window"] - value["crossing"])
+    charged = load * vdd * vdd if candidate.edge == "rise" else 0.0
+    return vdd * (value["supplied"] - standing) - charged
+
+
+def search_jobs(cell, corner, slews, loads):
+    """Per arc and output edge, every candidate at the grid's four corner points."""
+    jobs = []
+    points = [(s, l) for s in (slews[0], slews[-1]) for l in (loads[0], loads[-1])]
+    for related, pin in arcs(cell):
+        for edge, found in candidates(cell, related, pin).items():
+            pts = [(c, s, l) for c in found for s, l in points]
+            name = f"search_{related}_{pin}_{edge}"
+            text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: side states of {related} to {pin} {edge}", pts)
+            jobs.append(Job(name, cell, corner.name, text, pts))
+    return jobs
+
+
+def sweep_jobs(cell, corner, slews, loads, chosen):
+    """Per arc and output edge, the 7 x 7 grid in its worst side state."""
+    jobs = []
+    for (related, pin, edge), candidate in chosen.items():
+        pts = [(candidate, s, l) for s in slews for l in loads]
+        name = f"sweep_{related}_{pin}_{edge}"
+        text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: {related} to {pin} {edge}, {candidate.state()}", pts)
+        jobs.append(Job(name, cell, corner.name, text, pts))
+    return jobs
+
+
+def readings(job, figures, corner):
+    where = WORK / job.corner / job.cell / job.name / "run.log"
+    return [reading(figures, i, c, corner, where) for i, (c, s, l) in enumerate(job.points)]
+
+
+def choose(job, values):
+    """The worst candidate of a search job, by its delays at the four corner points."""
+    delays = {}
+    for (candidate, _, _), value in zip(job.points, values):
+        delays.setdefault(candidate, []).append(value["delay"])
+    return worst(delays)
+
+
+def max_capacitance(pin, sweeps, loads):
+    """The largest load of the grid at which every swept edge of pin, driven by the fastest
+    input, is within 50 mV of its rail 2 ns after the input starts to move."""
+    ok = []
+    for k, load in enumerate(loads):
+        settles = [values[k]["settle"] for (related, p, edge), values in sweeps.items() if p == pin]
+        if not settles:
+            raise CharError(f"no swept arc ends at {pin}")
+        if all(s <= SWING_NS * 1e-9 for s in settles):
+            ok.append(load)
+        else:
+            break
+    if not ok:
+        raise CharError(f"{pin}: no load of the grid settles within {SWING_NS} ns")
+    return ok[-1]
+
+
+def characterise(cells, corner_names, cores=None):
+    """Every cell at every corner: search, sweep, leakage; returns {(cell, corner): results}."""
+    all_corners = D.corners()
+    started = time.monotonic()
+    plan = []
+    for name in corner_names:
+        if name not in all_corners:
+            raise CharError(f"unknown corner {name!r}; the specification's are {', '.join(all_corners)}")
+        corner = all_corners[name]
+        slews, loads = kit_grid(name)
+        for cell in cells:
+            if cell not in CELLS:
+                raise CharError(f"{cell} is not a characterised cell")
+            plan.append((cell, corner, slews, loads))
+    # side states, then the sweeps and the leakage
+    searches = [job for cell, corner, slews, loads in plan for job in search_jobs(cell, corner, slews, loads)]
+    found = run_all(searches, cores)
+    chosen, charges = {}, {}
+    for job in searches:
+        corner = all_corners[job.corner]
+        values = readings(job, found[job.name, job.cell, job.corner], corner)
+        candidate = choose(job, values)
+        chosen.setdefault((job.cell, job.corner), {})[candidate.related, candidate.pin, candidate.edge] = candidate
+        for (c, slew, load), value in zip(job.points, values):
+            if slew == job.points[0][1] and load == job.points[0][2]:
+                charges.setdefault((job.cell, job.corner, c.related, c.input_edge), []).append(value["charge"])
+    second = []
+    for cell, corner, slews, loads in plan:
+        second += sweep_jobs(cell, corner, slews, loads, chosen[cell, corner.name])
+        second.append(Job("leakage", cell, corner.name, D.leakage_deck(cell, corner, f"{cell} {corner.name}: leakage per state"), []))
+    swept = run_all(second, cores)
+    seconds = time.monotonic() - started
+    out = {}
+    for cell, corner, slews, loads in plan:
+        transients = sum(len(job.points) for job in searches + second
+                         if job.cell == cell and job.corner == corner.name)
+        jobs = [job for job in second if job.cell == cell and job.corner == corner.name]
+        sweeps = {}
+        for job in jobs:
+            if job.points:
+                c = job.points[0][0]
+                sweeps[c.related, c.pin, c.edge] = readings(job, swept[job.name, cell, corner.name], corner)
+        leakage = swept["leakage", cell, corner.name]
+        out[cell, corner.name] = assemble(cell, corner, slews, loads, chosen[cell, corner.name], sweeps,
+                                          charges, leakage, transients, seconds)
+    return out
+
+
+def table(values, slews, loads, key):
+    return [[values[i * len(loads) + j][key] for j in range(len(loads))] for i in range(len(slews))]
+
+
+def assemble(cell, corner, slews, loads, chosen, sweeps, charges, leakage, transients, seconds):
+    spec = CELLS[cell]
+    pins = []
+    for name in spec["inputs"]:
+        rise = charges.get((cell, corner.name, name, "rise"))
+        fall = charges.get((cell, corner.name, name, "fall"))
+        if not rise or not fall:
+            raise CharError(f"{cell} {corner.name}: no input charge of {name}")
+        rise_c = sum(rise) / len(rise) / corner.vdd
+        fall_c = sum(fall) / len(fall) / corner.vdd
+        pins.append({"name": name, "direction": "input", "capacitance": (rise_c + fall_c) / 2,
+                     "rise_capacitance": rise_c, "fall_capacitance": fall_c})
+    fastest = {key: values[:len(loads)] for key, values in sweeps.items()}
+    for name, function in spec["outputs"].items():
+        pins.append({"name": name, "direction": "output", "function": function,
+                     "max_capacitance": max_capacitance(name, fastest, loads)})
+    n = len(spec["inputs"])
+    static, states = {}, []
+    for v in range(2 ** n):
+        key = f"i(vdd{v})"
+        if key not in leakage:
+            raise CharError(f"{cell} {corner.name}: the leakage run has no {key}")
+        static[v] = -leakage[key]
+        when = "&".join(("" if (v >> (n - 1 - k)) & 1 else "!") + name for k, name in enumerate(spec["inputs"]))
+        states.append({"when": when, "power": static[v] * corner.vdd})
+    arc_list = []
+    for related, pin in arcs(cell):
+        entry = {"related_pin": related, "pin": pin, "sense": sense(cell, related, pin)}
+        for edge in ("rise", "fall"):
+            candidate, values = chosen[related, pin, edge], sweeps[related, pin, edge]
+            for k, value in enumerate(values):
+                load = loads[k % len(loads)]
+                value["energy"] = energy(value, candidate, load, corner.vdd, static, spec["inputs"])
+            entry[edge] = {"state": candidate.state(),
+                           "delay": table(values, slews, loads, "delay"),
+                           "transition": table(values, slews, loads, "transition"),
+                           "energy": table(values, slews, loads, "energy")}
+        arc_list.append(entry)
+    return {"cell": cell, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
+            "temp": corner.temp, "run": run_facts(transients, seconds),
+            "slews": slews, "loads": loads, "pins": pins, "arcs": arc_list, "leakage": states,
+            "cell_leakage": sum(s["power"] for s in states) / len(states)}
+
+
+def run_facts(transients, seconds):
+    def git(*args):
+        r = subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+        return r.stdout.strip() if r.returncode == 0 else "unknown"
+    return {"command": "make char", "commit": git("describe", "--always", "--dirty"),
+            "date": datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "cores": usable_cores(), "transients": transients, "seconds": round(seconds, 1)}
+
+
+def write(path, data):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(path.name + ".tmp")
+    tmp.write_text(json.dumps(data, indent=1) + "\n")
+    tmp.replace(path)
+
+
+def no_logic(cells, corner_names, cores=None):
+    """The cells with no logic: BIAS's standing current at each corner; TAP and FILL hold no
+    device, so their leakage is zero without a run."""
+    all_corners = D.corners()
+    jobs = [Job("standing", "BIAS", name, D.bias_deck(all_corners[name], f"BIAS {name}: standing current"), [])
+            for name in corner_names if "BIAS" in cells]
+    found = run_all(jobs, cores) if jobs else {}
+    out = {}
+    for name in corner_names:
+        corner = all_corners[name]
+        for cell in cells:
+            power = 0.0
+            if cell == "BIAS":
+                figures = found["standing", "BIAS", name]
+                if "i(vdd)" not in figures:
+                    raise CharError(f"BIAS {name}: the standing-current run printed no i(vdd)")
+                power = -figures["i(vdd)"] * corner.vdd
+            out[cell, name] = {"cell": cell, "corner": name, "process": corner.process, "vdd": corner.vdd,
+                               "temp": corner.temp, "run": run_facts(0, 0.0),
+                               "pins": [], "arcs": [], "leakage": [], "cell_leakage": power}
+    return out
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="characterisation of the cells on their extracted netlists")
+    parser.add_argument("cells", nargs="+")
+    parser.add_argument("--corners", nargs="+", default=None)
+    args = parser.parse_args(argv)
+    try:
+        names = args.corners or list(D.corners())
+        logic = [cell for cell in args.cells if cell not in NO_LOGIC]
+        plain = [cell for cell in args.cells if cell in NO_LOGIC]
+        results = characterise(logic, names) if logic else {}
+        results |= no_logic(plain, names)
+    except CharError as error:
+        sys.exit(f"char: {error}")
+    for (cell, corner), data in results.items():
+        write(OUT / corner / f"{cell}.json", data)
+        print(f"{cell} {corner}: {data['run']['transients']} transients, {data['run']['seconds']} s")
+
+
+if __name__ == "__main__":
+    main()
