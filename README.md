@@ -129,10 +129,15 @@ print.
 |---|---|---|
 | apt and pip installs, then every cell's GDS and LEF into `build/` (`make`) | 3 min + 3 min | 170 s |
 | pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders and the sizing grid's settled-release decks | 5 min | 258 s (691 tests) |
+| rca8_all place and route, with the placed check and the block's report (`make block`) | 4 min | 36 s |
 | signoff run vosum.toml, five planted faults included | 20 min | about 523 s |
 | pending print | 1 min | under 1 s |
 
-Every step is inside its line. pytest took 581 s two runs before; the flip test now checks each
+The block's line comes from a later run of `.ci/run` on bb704ef, the commit that put the block
+into `make test`, in a clean clone pinned to 2 cores in the same way; that run passed and ended
+with `SIGNOFF OPEN`, and its signoff `routed` check passed. Its other steps shared the machine
+with other characterisation and test runs and took 2342 s in all, so they are not timing
+figures and the table keeps those of the run on 8729dfc. Every step is inside its line. pytest took 581 s two runs before; the flip test now checks each
 cell's edge zone once against the template frame, where it stacked every ordered pair of cells
 (in a pytest run of `tests/test_flip.py` alone on the same machine, 167 s before and 1.2 s
 after), and the off-grid check reads the record that make's build saved with each cell instead
