@@ -246,6 +246,18 @@ def test_middle_row_one_short_is_refused(root, typ_lib):
         verilog.model("FA_CSINK_X1", root, library, "lib")
 
 
+def test_middle_value_not_finite_is_refused(root, typ_lib):
+    library = _library(typ_lib)
+    group = _timing(library, "A", "CO").all("cell_rise")[0]
+    rows = list(group.get("values"))
+    cells = rows[3].split(",")
+    cells[3] = " nan"
+    rows[3] = ",".join(cells)
+    group.attributes = [(k, rows if k == "values" else v) for k, v in group.attributes]
+    with pytest.raises(verilog.VerilogError, match="timing of CO on A cell_rise: the middle value nan is not finite"):
+        verilog.model("FA_CSINK_X1", root, library, "lib")
+
+
 def test_liberty_timing_a_pin_the_cdl_lacks_is_refused(root, typ_lib):
     library = _library(typ_lib)
     timing = _timing(library, "A", "S")

@@ -5,6 +5,7 @@
 # under USE_POWER_PINS. Path delays come from the typical Liberty, at the middle point of the
 # kit's grid.
 import argparse
+import math
 import re
 import shlex
 import sys
@@ -99,7 +100,8 @@ def delays(library, name):
                 if len(row) != len(k.loads):
                     raise VerilogError(f"{where} {table}: row {middle[0] + 1} has {len(row)} values, not {len(k.loads)}")
                 value = row[middle[1]]
-                liberty.numbers(value, f"{where} {table}")
+                if not all(map(math.isfinite, liberty.numbers(value, f"{where} {table}"))):
+                    raise VerilogError(f"{where} {table}: the middle value {value} is not finite")
                 found[edge] = (value, table, axes[0][middle[0]], axes[1][middle[1]])
             out.append((related, pin.names[0], found))
     return out
