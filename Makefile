@@ -9,11 +9,12 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds views reports place sizing test pytest block block-report signoff pending clean $(CELLS)
+.PHONY: all venv gds char lib verilog views reports place sizing test pytest block block-report signoff pending clean $(CELLS)
 
-PACKAGE := $(wildcard vosum/*.py vosum/views/*.py)
+# the Liberty and Verilog writers never draw a cell, so they are not a cell build's source
+PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py,$(wildcard vosum/*.py vosum/views/*.py))
 
-all: venv gds
+all: venv gds lib verilog
 
 .venv/done: pyproject.toml
 	python3 -m venv .venv
@@ -32,10 +33,36 @@ $(CELLS): %: build/cells/%.pickle
 
 gds: $(CELLS:%=build/cells/%.pickle)
 
+# characterisation of the cells on the netlists that signoff extracts, one run for every cell
+# and corner, then the Liberty of each corner and the Verilog models with the typical delays
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+CHARACTERISED := BIAS TAP FILL FA_CSINK_X1
+EXTRACTED := BIAS FA_CSINK_X1
+
+build/extracted/%.spice: build/cells/%.pickle
+	signoff extract signoff/vosum.toml $*
+
+build/char/done: $(EXTRACTED:%=build/extracted/%.spice) $(wildcard vosum/char/*.py) signoff/vosum.limits.toml
+	$(PY) -m vosum.char.run $(CHARACTERISED)
+	touch $@
+
+char: build/char/done
+
+build/lib/vosum_%.lib: build/char/done vosum/views/liberty.py
+	$(PY) -m vosum.views.liberty $* $(CHARACTERISED:%=build/char/$*/%.json) --out $@
+
+lib: $(CORNERS:%=build/lib/vosum_%.lib)
+
+verilog: lib
+	$(PY) -m vosum.views.verilog $(CELLS) --lib build/lib/vosum_typ_1p20V_25C.lib --out build/verilog
+
 # the committed views are copies of build/; signoff's rebuilt check compares the two
-views: gds
+views: gds lib verilog
 	for cell in $(CELLS); do cp build/lef/cells/$$cell.lef cells/$$cell/$$cell.lef; done
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 	cp build/lef/vosum_site.lef lef/vosum_site.lef
+	mkdir -p lib
+	for corner in $(CORNERS); do cp build/lib/vosum_$$corner.lib lib/vosum_$$corner.lib; done
 
 reports: gds
 	$(PY) -m vosum.cases report

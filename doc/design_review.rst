@@ -114,7 +114,10 @@ The findings follow, in the order of the shared review and then the project's ow
        (the reviewer's count, from run times measured in runs not kept).
      - medium
      - Side states searched at the grid's four corner points, then one sweep per arc.
-     - open: the characteriser is not built.
+     - ``vosum/char/run.py`` in ``make``: 732 transients a corner for FA_CSINK_X1, 144 of
+       them in the search; ``tests/test_char.py`` (the worst pick in both orders). signoff
+       ``arcs`` takes each delay as the slowest side state and passes FA_CSINK_X1 at both
+       corners.
    * - B3
      - A block listed as a library cell gets the logic check over every input vector.
      - medium
@@ -162,13 +165,18 @@ The findings follow, in the order of the shared review and then the project's ow
      - Characterisation needs about 10,100 runs, not 6,000.
      - low
      - The count is restated; the budget is set from one adder timed at both corners.
-     - open: the characteriser is not built.
+     - FA_CSINK_X1 at both corners, 1,464 transients, took 145 s on 2 cores (about 0.2 s of
+       a core a transient, sweeps inside one ngspice process that alters its sources). The
+       twelve cells' projection, about 10,100 transients, is about 17 minutes on 2 cores,
+       inside the 18 of the budget (README, section 7).
    * - C1
      - An unloaded S hides a restore that a load would slow.
      - high
      - S is an inverter output; the swing bench loads S and CO with 20 fF.
-     - signoff ``spec:csink_full_swing``. The Liberty ``max_capacitance`` that must cover
-       20 fF is open (pending row ``plan:review:case1_max_cap``).
+     - signoff ``spec:csink_full_swing``. The Liberty's ``max_capacitance`` of S and CO is
+       the largest load of the grid at which every swept edge settles within 50 mV of its
+       rail 2 ns after the fastest input starts: 108 and 64.8 fF at typ, 39 fF at slow
+       (``tests/test_char.py``; a second simulation in ``reports/char_check_FA_CSINK_X1.md``).
    * - C2
      - A single-rail pass sum passes an input pin onto S.
      - high
@@ -190,8 +198,10 @@ The findings follow, in the order of the shared review and then the project's ow
    * - C5
      - A Liberty fingerprint that ignores the BIAS fixture stays fresh when BIAS changes.
      - medium
-     - Each adder's fingerprint covers BIAS's layout and schematic.
-     - open: the characteriser is not built (pending row ``plan:review:case5_fixture_fresh``).
+     - CI characterises each adder again on its extracted netlist beside the extracted BIAS,
+       so no fingerprint is kept.
+     - ``make`` in ``.ci/run`` (``signoff extract`` of BIAS and the adder, then
+       ``vosum/char``), and signoff ``rebuilt`` comparing the committed Liberty with it.
    * - R3-1
      - ``make`` wrote the committed LEF itself, so signoff's ``rebuilt`` compared a file with
        the copy just written over it, and a stale committed LEF could not fail.
@@ -207,8 +217,9 @@ The findings follow, in the order of the shared review and then the project's ow
        they have no rebuilt pair.
      - medium
      - Every committed view gets a ``[[rebuilt]]`` pair when it first lands.
-     - The LEF pairs in ``signoff/vosum.toml``. Open for Verilog with timing, datasheets and
-       Liberty, which are not built yet; today's Verilog models are written, not generated.
+     - The LEF, Verilog and Liberty pairs in ``signoff/vosum.toml``; the Verilog models are
+       generated from the CDL and the typical Liberty. Open for datasheets, which are not
+       built yet.
    * - R3-3
      - A DC release criterion started from zero finds the released solution and passes a
        restorer that holds SI high from one vector into the next.
@@ -228,7 +239,9 @@ The findings follow, in the order of the shared review and then the project's ow
      - medium
      - CI characterises into ``build/lib/`` and ``rebuilt`` compares the committed Liberty;
        the budget is set from one adder timed first.
-     - open: the characteriser is not built (pending rows ``vosum:liberty``, ``vosum:arcs``).
+     - ``make`` characterises FA_CSINK_X1, BIAS, TAP and FILL into ``build/lib/`` and signoff
+       ``rebuilt`` compares the committed Liberty. Open for FA_CSRC_X1 and FA_CPL_X1 (pending
+       rows ``vosum:liberty:*`` and ``vosum:arcs:*``).
    * - R3-5
      - FA_CPL_X1 is a 30-device cascade, not the specification's 32-device adder, and a
        device-count test of 30 passes it without the miss written anywhere.

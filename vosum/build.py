@@ -56,10 +56,15 @@ def rounds_line(cell):
     return f"{cell.name}: routed in {channel.rounds} of at most {gridroute.ROUNDS} rounds"
 
 
+# Characterisation and the Liberty and Verilog writers read a built cell but never draw one.
+NOT_LAYOUT = ("vosum/char/", "vosum/views/liberty.py", "vosum/views/verilog.py")
+
+
 def sources(name):
     """The files a cell's build reads: the package, the cell's generator and its CDL."""
-    return sorted((ROOT / "vosum").rglob("*.py")) + [ROOT / "cells" / name / f"{name}.py",
-                                                    ROOT / "cells" / name / f"{name}.cdl"]
+    package = [path for path in sorted((ROOT / "vosum").rglob("*.py"))
+               if not str(path.relative_to(ROOT)).startswith(NOT_LAYOUT)]
+    return package + [ROOT / "cells" / name / f"{name}.py", ROOT / "cells" / name / f"{name}.cdl"]
 
 
 def fingerprint(name):

@@ -18,6 +18,7 @@ from vosum.char import deck as D
 from vosum.char.arcs import CELLS, NO_LOGIC, CharError, arcs, candidates, sense, worst
 from vosum.cores import usable_cores
 from vosum.rules import pdk_root
+from vosum.views import liberty
 
 ROOT = D.ROOT
 OUT = ROOT / "build" / "char"
@@ -40,14 +41,21 @@ class Job:
 
 
 def kit_grid(corner):
-    """Input transitions and loads (s, F) of the kit's 7 x 7 delay template at a corner."""
-    # stand-in until the Liberty module reads the kit's grid
-    name = {"typ_1p20V_25C": "typ_1p20V_25C", "slow_1p08V_125C": "slow_1p08V_125C"}[corner]
-    text = (pdk_root() / "libs.ref" / "sg13g2_stdcell" / "lib" / f"sg13g2_stdcell_{name}.lib").read_text()
-    block = re.search(r"lu_table_template \(TIMING_DELAY_7x7ds1\) \{(.*?)\}", text, re.S).group(1)
-    one = [float(v) * 1e-9 for v in re.search(r'index_1 \("([^"]*)"', block).group(1).split(",")]
-    two = [float(v) * 1e-12 for v in re.search(r'index_2 \("([^"]*)"', block).group(1).split(",")]
-    return one, two
+    """Input transitions and loads (s, F) of the kit's 7 x 7 table grid at a corner."""
+    try:
+        return liberty.grid(corner)
+    except liberty.LibertyError as error:
+        raise CharError(str(error))
+
+
+def check_points(corner, points, where):
+    """Every point of a job inside the kit's index range; one past it is refused."""
+    try:
+        facts = liberty.kit(corner)
+        for _, slew, load in points:
+            liberty.check_point(facts, slew, load, where)
+    except liberty.LibertyError as error:
+        raise CharError(str(error))
 
 
 def read_log(path, text):
@@ -88,16 +96,17 @@ def run_job(job):
     return job, read_log(log, text)
 
 
-def run_all(jobs, cores=None):
-    """Jobs on a pool of the cores this process may use, with a progress line."""
+def run_all(jobs, cores=None, progress=None):
+    """Jobs on a pool of the cores this process may use, with a progress line; progress is
+    [runs done, runs planned] over every pass of the characterisation."""
     cores = cores or usable_cores()
-    planned = sum(max(1, len(job.points)) for job in jobs)
-    done, results = 0, {}
+    progress = progress or [0, sum(max(1, len(job.points)) for job in jobs)]
+    results = {}
     with multiprocessing.Pool(min(cores, len(jobs)) or 1) as pool:
         for job, figures in pool.imap_unordered(run_job, jobs):
-            done += max(1, len(job.points))
+            progress[0] += max(1, len(job.points))
             results[job.name, job.cell, job.corner] = figures
-            print(f"char: {done} of {planned} runs", file=sys.stderr, flush=True)
+            print(f"char: {progress[0]} of {progress[1]} runs", file=sys.stderr, flush=True)
     return results
 
 
@@ -146,6 +155,7 @@ def search_jobs(cell, corner, slews, loads):
         for edge, found in candidates(cell, related, pin).items():
             pts = [(c, s, l) for c in found for s, l in points]
             name = f"search_{related}_{pin}_{edge}"
+            check_points(corner.name, pts, f"{cell} {corner.name} {name}")
             text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: side states of {related} to {pin} {edge}", pts)
             jobs.append(Job(name, cell, corner.name, text, pts))
     return jobs
@@ -157,6 +167,7 @@ def sweep_jobs(cell, corner, slews, loads, chosen):
     for (related, pin, edge), candidate in chosen.items():
         pts = [(candidate, s, l) for s in slews for l in loads]
         name = f"sweep_{related}_{pin}_{edge}"
+        check_points(corner.name, pts, f"{cell} {corner.name} {name}")
         text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: {related} to {pin} {edge}, {candidate.state()}", pts)
         jobs.append(Job(name, cell, corner.name, text, pts))
     return jobs
@@ -208,7 +219,9 @@ def characterise(cells, corner_names, cores=None):
             plan.append((cell, corner, slews, loads))
     # side states, then the sweeps and the leakage
     searches = [job for cell, corner, slews, loads in plan for job in search_jobs(cell, corner, slews, loads)]
-    found = run_all(searches, cores)
+    sweeps_planned = sum(2 * len(arcs(cell)) * len(slews) * len(loads) + 1 for cell, _, slews, loads in plan)
+    progress = [0, sum(len(job.points) for job in searches) + sweeps_planned]
+    found = run_all(searches, cores, progress)
     chosen, charges = {}, {}
     for job in searches:
         corner = all_corners[job.corner]
@@ -222,7 +235,7 @@ def characterise(cells, corner_names, cores=None):
     for cell, corner, slews, loads in plan:
         second += sweep_jobs(cell, corner, slews, loads, chosen[cell, corner.name])
         second.append(Job("leakage", cell, corner.name, D.leakage_deck(cell, corner, f"{cell} {corner.name}: leakage per state"), []))
-    swept = run_all(second, cores)
+    swept = run_all(second, cores, progress)
     seconds = time.monotonic() - started
     out = {}
     for cell, corner, slews, loads in plan:

@@ -526,8 +526,8 @@ def header(corner, records, command):
     runs = []
     for record in records:
         run = record["run"]
-        runs.append(f"     {record['cell']}: {run['command']} at {run['commit']} on {run['date']}, "
-                    f"{run['cores']} cores, {run['transients']} transients, {run['seconds']} s\n")
+        # only what every rebuild repeats: the commit, date and time of a run stay in its JSON
+        runs.append(f"     {record['cell']}: {run['command']}, {run['transients']} transients\n")
     name = f"vosum_{corner}.lib"
     return ("/* " + "-" * 93 + "\n"
             f"   {name}: Liberty of the vosum cells at {corner}\n"

@@ -17,10 +17,13 @@ the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and OpenRO
     make
     make test
 
-`make` builds a `.venv` with the Python packages, then the GDS and LEF of every cell, all into
-`build/` and nowhere else. `make views` copies the views that `make` wrote into their committed
-places (`cells/NAME/NAME.lef`, `lef/vosum_site.lef`); a change that moves a view commits the copy
-with it, and signoff's `rebuilt` check fails a committed view that differs from its `build/` copy.
+`make` builds a `.venv` with the Python packages, then the GDS and LEF of every cell, then
+characterises the cells that the Liberty holds on the netlists that `signoff extract` writes, and
+writes the Liberty of both corners and every cell's Verilog model (section 6), all into `build/`
+and nowhere else. `make views` copies the views that `make` wrote into their committed places
+(`cells/NAME/NAME.lef`, `cells/NAME/NAME.v`, `lef/vosum_site.lef`, `lib/vosum_CORNER.lib`); a
+change that moves a view commits the copy with it, and signoff's `rebuilt` check fails a
+committed view that differs from its `build/` copy.
 `make test` places and routes the block rca8_all (`make block`, section 5), runs pytest, then
 `signoff run signoff/vosum.toml`, and then prints the rows of `signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
 if `make` changed a tracked file, and runs `make test`. `PDK_ROOT` must name the folder that
@@ -59,9 +62,10 @@ The next table gives what each folder holds.
 
 | folder | contents |
 |---|---|
-| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), the BBL-PT adders' device groups (`bblpt.py`), room search (`place.py`), sizing grid (`sizing.py`), LEF writer |
-| `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated into `build/`, copied here by `make views`), `NAME.v` (the functional model), `sizing.toml` (the sizing grid, where the cell has one) |
+| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), the BBL-PT adders' device groups (`bblpt.py`), room search (`place.py`), sizing grid (`sizing.py`), characteriser (`char/`), LEF, Liberty and Verilog writers (`views/`) |
+| `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated into `build/`, copied here by `make views`), `NAME.v` (the model, generated from the CDL and the typical Liberty into `build/`, copied here by `make views`), `sizing.toml` (the sizing grid, where the cell has one) |
 | `lef/` | `vosum_site.lef` (generated into `build/`, copied here by `make views`) |
+| `lib/` | `vosum_typ_1p20V_25C.lib` and `vosum_slow_1p08V_125C.lib` (characterised into `build/lib/` by `make`, copied here by `make views`) |
 | `blocks/rca8/` | the block rca8_all: `rca8.py` (its Verilog, CDL and placement plan), `flow/` (the OpenROAD steps in Tcl), `merge.py` (the routed DEF merged with the cells' GDS in KLayout), `placed.py` (the bias column and row checks of the placed block), `report.py` (`reports/rca8_block.md`) |
 | `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`, all three adders from ideal inputs), `swing_driven.sp` (written by `swing.py`, FA_CPL_X1 with its inputs driven by inverters, each complement 20 ps late) and `coload.sp` (S against the load of CO) |
 | `doc/` | `design_review.rst`, the table of review findings with the fix and the test or run that covers each |
@@ -114,7 +118,53 @@ it with the cell as now drawn; `blocks/rca8/placed.py` checks that every BIAS st
 and that every row is covered from end to end. The block's size, utilisation, wiring, routing
 violations and step times stand in `reports/rca8_block.md`, with the run that made them.
 
-## 6. CI steps
+## 6. Liberty and Verilog
+
+`make` characterises FA_CSINK_X1 at both corners of the specification on the netlist that
+`signoff extract` writes, with its VBN and VBP from an extracted BIAS that draws from a copy of
+VDD, so that BIAS's current is not the adder's. `vosum/char/` runs ngspice with the kit's
+`.spiceinit` and corner libraries, one thread a process, on a pool of the cores the process may
+use, and prints its progress as runs done of runs planned. `vosum/views/liberty.py` writes
+`lib/vosum_typ_1p20V_25C.lib` and `lib/vosum_slow_1p08V_125C.lib` from the runs, and
+`vosum/views/verilog.py` writes each cell's model. BIAS, TAP and FILL stand in the Liberty
+as the kit lists cells with no logic, with their area and no pin; BIAS's standing power is its
+leakage, 20.1 uW at typ and 8.7 uW at slow.
+
+The method follows the kit's Liberty, from which it reads its numbers, as the next table shows.
+
+| item | method |
+|---|---|
+| table grid | the kit's 7 x 7 template: input transition 18.6 ps to 2.507 ns, load 1 to 300 fF |
+| thresholds | delay at 50 %, transition from 20 to 80 %, the input a straight ramp |
+| side state | every side state and input edge that switches the output, run at the grid's four corner points; the one with the largest sum of delays is swept over all 49 points, in one ngspice process that alters its sources and loads point by point |
+| pin capacitance | the charge the input source gives over its edge, over VDD, at the fastest input and the smallest load |
+| leakage | one operating point per input vector |
+| internal energy | the supply's charge over the window, less the static current of the start vector up to the output's 50 % crossing and of the end vector after it, less C V^2 of the load on a rising output |
+| max_capacitance | the largest load of the grid at which every swept edge of the output, driven by the fastest input, is within 50 mV of its rail 2 ns after the input starts, as the full-swing rows ask |
+
+The next table gives FA_CSINK_X1's figures from the characterisation that `make` ran on the
+commit that added the characteriser to it (on 6 cores; the figures do not depend on the
+cores), beside sg13g2_xor2_1's A to X delay from the kit's Liberty, all at the
+middle point of the grid (input transition 329.4 ps, load 64.8 fF).
+
+| figure | typ, 1.20 V, 25 C | slow, 1.08 V, 125 C |
+|---|---|---|
+| A to S, S rising (worst side state) | 747 ps (B = 0, CI = 0) | 1637 ps (B = 0, CI = 1) |
+| A to S, S falling | 997 ps (B = 1, CI = 0) | 1606 ps (B = 1, CI = 0) |
+| CI to CO, CO rising / falling | 787 / 801 ps | 1214 / 1273 ps |
+| sg13g2_xor2_1, A to X, rising / falling | 550 / 451 ps | 807 / 663 ps |
+| input capacitance of A, B, CI | 7.9, 7.4, 7.4 fF | 7.8, 7.3, 7.3 fF |
+| max_capacitance of S / CO | 108 / 64.8 fF | 39 / 39 fF |
+| leakage, S = 0 (four states) | 0.19 to 0.20 nW | 0.9 to 1.3 nW |
+| standing power, S = 1 (four states) | 24.2 uW | 12.7 uW |
+
+FA_CSINK_X1 draws about 20 uA in the four states in which S is 1: there SI is low, and the
+restorer's PMOS that SI drives conducts into the current sink. The kit's cells draw nanowatts. signoff's `liberty` and `arcs` checks pass for FA_CSINK_X1, BIAS, TAP and FILL
+at both corners; FA_CSRC_X1 and FA_CPL_X1 are not characterised yet and stand in
+`signoff/pending`. Each model's `specify` delays are the typical Liberty's cell_rise and
+cell_fall at the middle point of the grid, each named in a comment beside it.
+
+## 7. CI steps
 
 The times below come from one run of `.ci/run` on the commit that widened FA_CSRC_X1's pass
 network and named it in the pending list (8729dfc), in a clean clone with an empty HOME and a
