@@ -114,10 +114,12 @@ The findings follow, in the order of the shared review and then the project's ow
        (the reviewer's count, from run times measured in runs not kept).
      - medium
      - Side states searched at the grid's four corner points, then one sweep per arc.
-     - ``vosum/char/run.py`` in ``make``: 732 transients a corner for FA_CSINK_X1, 144 of
-       them in the search; ``tests/test_char.py`` (the worst pick in both orders). signoff
-       ``arcs`` takes each delay as the slowest side state and passes FA_CSINK_X1 at both
-       corners.
+     - ``vosum/char/run.py`` in ``make``: 879 transients at typ and 830 at slow for
+       FA_CSINK_X1, 144 of each in the search. A state more than 2 % slower than the sum's
+       pick at one search point is swept too, and each table point takes the slower, since
+       the sum alone left S's rising tables 27 % fast at the grid's middle
+       (``reports/char_check_FA_CSINK_X1.md``). ``tests/test_char.py`` (the picks in both
+       orders); signoff ``arcs`` passes FA_CSINK_X1 at both corners.
    * - B3
      - A block listed as a library cell gets the logic check over every input vector.
      - medium
@@ -165,10 +167,10 @@ The findings follow, in the order of the shared review and then the project's ow
      - Characterisation needs about 10,100 runs, not 6,000.
      - low
      - The count is restated; the budget is set from one adder timed at both corners.
-     - FA_CSINK_X1 at both corners, 1,464 transients, took 145 s on 2 cores (about 0.2 s of
-       a core a transient, sweeps inside one ngspice process that alters its sources). The
-       twelve cells' projection, about 10,100 transients, is about 17 minutes on 2 cores,
-       inside the 18 of the budget (README, section 7).
+     - FA_CSINK_X1 at both corners with BIAS, TAP and FILL, 1,709 transients, took 189 s on
+       2 cores (about 0.22 s of a core a transient, sweeps inside one ngspice process that
+       alters its sources). The twelve cells' projection is about 22 minutes on 2 cores, over
+       the 18 of the budget: open (pending row ``plan:budget:characterisation``).
    * - C1
      - An unloaded S hides a restore that a load would slow.
      - high

@@ -5,7 +5,7 @@ import pytest
 
 from vosum.char import deck as D
 from vosum.char import run as R
-from vosum.char.arcs import CELLS, Candidate, CharError, candidates, evaluate, sense, worst
+from vosum.char.arcs import CELLS, Candidate, CharError, candidates, evaluate, sense, winners, worst
 
 CELL = "FA_CSINK_X1"
 TYP = D.Corner("typ_1p20V_25C", "tt", 1.2, 25.0)
@@ -52,6 +52,53 @@ def test_worst_refuses_a_candidate_measured_at_fewer_points():
 def test_worst_of_no_candidate_fails():
     with pytest.raises(CharError, match="no candidate"):
         worst({})
+
+
+# states swept, and the slowest of them point by point
+THIRD = candidate((("B", 0), ("CI", 1)), input_edge="fall")
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_winners_keep_a_state_that_is_slowest_at_one_point(order):
+    # FIRST has the larger sum; SECOND is the slowest at the first point only; THIRD nowhere
+    delays = {FIRST: [10e-12, 90e-12, 50e-12, 60e-12], SECOND: [20e-12, 80e-12, 40e-12, 50e-12],
+              THIRD: [5e-12, 70e-12, 30e-12, 40e-12]}
+    if order == "reversed":
+        delays = dict(reversed(delays.items()))
+    assert winners(delays) == [FIRST, SECOND]
+
+
+def test_winners_keep_a_state_just_past_the_margin_only():
+    from vosum.char.arcs import KEEP_MARGIN
+    past = {FIRST: [50e-12, 100e-12], SECOND: [50e-12 * (1 + KEEP_MARGIN) * 1.001, 10e-12]}
+    under = {FIRST: [50e-12, 100e-12], SECOND: [50e-12 * (1 + KEEP_MARGIN) * 0.999, 10e-12]}
+    assert winners(past) == [FIRST, SECOND]
+    assert winners(under) == [FIRST]
+
+
+def test_winners_of_one_state_slowest_everywhere_is_that_state():
+    delays = {FIRST: [10e-12, 20e-12], SECOND: [11e-12, 21e-12]}
+    assert winners(delays) == [SECOND]
+    assert winners({FIRST: delays[SECOND], SECOND: delays[FIRST]}) == [FIRST]
+
+
+def points(*delays):
+    return [{"delay": d} for d in delays]
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_slowest_takes_each_point_from_its_slower_state(order):
+    swept = [(FIRST, points(10e-12, 40e-12, 30e-12)), (SECOND, points(20e-12, 30e-12, 30e-12))]
+    if order == "reversed":
+        swept = swept[::-1]
+    picked = R.slowest(swept)
+    assert [c for c, _ in picked][:2] == [SECOND, FIRST]
+    assert [v["delay"] for _, v in picked] == [20e-12, 40e-12, 30e-12]
+
+
+def test_slowest_refuses_states_of_different_lengths():
+    with pytest.raises(CharError, match="different numbers of points"):
+        R.slowest([(FIRST, points(1e-12, 2e-12)), (SECOND, points(1e-12))])
 
 
 # candidates and sense of the full adder
@@ -231,7 +278,8 @@ JUST_UNDER = R.SWING_NS * 1e-9 * (1 - 1e-4)
 
 
 def settles(times):
-    return [{"settle": t} for t in times]
+    """One swept side state of an arc, with its settling time at each load."""
+    return [(None, [{"settle": t} for t in times])]
 
 
 def sweeps(failing, where):

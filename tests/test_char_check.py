@@ -128,17 +128,29 @@ def test_a_state_the_cell_cannot_have_fails():
 
 # readings
 def test_a_delay_between_grid_points_just_past_the_bound_is_a_miss():
-    slew, load = 20e-12, 3e-15
+    slew, loads = 20e-12, (3e-15, 6e-15)
     c = K.candidate_of(CELL, "A", "S", "rise", "B=0 CI=0 A=rise")
-    job = R.Job("check_between", CELL, TYP.name, "", [(c, slew, load), (c, slew, load)])
-    table = plane(slew, load)
+    job = R.Job("check_between", CELL, TYP.name, "", [(c, slew, load) for load in loads])
+    tables = [plane(slew, load) for load in loads]
     # the table's figure is 10 % over and under ngspice's, each just past and just under
-    values = [{"delay": table / (1 + K.AGREE * 1.001)}, {"delay": table / (1 + K.AGREE * 0.999)}]
+    values = [{"delay": tables[0] / (1 + K.AGREE * 1.001)}, {"delay": tables[1] / (1 + K.AGREE * 0.999)}]
     rows = K.between_rows(CELL, results(), job, values)
     assert [r["miss"] for r in rows] == [True, False]
-    values = [{"delay": table / (1 - K.AGREE * 1.001)}, {"delay": table / (1 - K.AGREE * 0.999)}]
+    values = [{"delay": tables[0] / (1 - K.AGREE * 1.001)}, {"delay": tables[1] / (1 - K.AGREE * 0.999)}]
     rows = K.between_rows(CELL, results(), job, values)
     assert [r["miss"] for r in rows] == [True, False]
+
+
+def test_a_delay_between_grid_points_takes_the_slowest_named_state():
+    slew, load = 20e-12, 3e-15
+    first = K.candidate_of(CELL, "A", "S", "rise", "B=0 CI=0 A=rise")
+    second = K.candidate_of(CELL, "A", "S", "rise", "B=0 CI=1 A=fall")
+    table = plane(slew, load)
+    for order in ((first, second), (second, first)):
+        job = R.Job("check_between", CELL, TYP.name, "", [(c, slew, load) for c in order])
+        slow = {first: table / 2, second: table}
+        rows = K.between_rows(CELL, results(), job, [{"delay": slow[c]} for c in order])
+        assert [(r["state"], r["miss"]) for r in rows] == [(second.state(), False)]
 
 
 def states_job():
@@ -203,6 +215,8 @@ def test_search_delays_of_a_missing_or_other_search_fail(tmp_path, monkeypatch):
         (extracted / f"{name}.spice").write_text(f"* {name}\n")
     monkeypatch.setattr(D, "EXTRACTED", extracted)
     monkeypatch.setattr(R, "WORK", tmp_path)
+    # the made-up grid is not the kit's, whose range the search would refuse
+    monkeypatch.setattr(R, "check_points", lambda *args: None)
     data = results()
     with pytest.raises(CharError, match="run.sp: missing"):
         K.search_delays(CELL, TYP, data)

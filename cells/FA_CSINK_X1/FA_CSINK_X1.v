@@ -25,13 +25,13 @@ module FA_CSINK_X1 (A, B, CI, S, CO
   assign CO = (A & B) | (CI & (A | B));
   // path delays of build/lib/vosum_typ_1p20V_25C.lib at the middle point of the kit's grid
   specify
-    specparam delay_A_S_rise = 0.746576;  // FA_CSINK_X1 related_pin A, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_S_rise = 1.01891;  // FA_CSINK_X1 related_pin A, pin S, cell_rise, index_1 0.3294, index_2 0.0648
     specparam delay_A_S_fall = 0.996948;  // FA_CSINK_X1 related_pin A, pin S, cell_fall, index_1 0.3294, index_2 0.0648
     (A => S) = (delay_A_S_rise, delay_A_S_fall);
-    specparam delay_B_S_rise = 0.825022;  // FA_CSINK_X1 related_pin B, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_S_rise = 1.03231;  // FA_CSINK_X1 related_pin B, pin S, cell_rise, index_1 0.3294, index_2 0.0648
     specparam delay_B_S_fall = 1.02531;  // FA_CSINK_X1 related_pin B, pin S, cell_fall, index_1 0.3294, index_2 0.0648
     (B => S) = (delay_B_S_rise, delay_B_S_fall);
-    specparam delay_CI_S_rise = 0.798338;  // FA_CSINK_X1 related_pin CI, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_S_rise = 0.995665;  // FA_CSINK_X1 related_pin CI, pin S, cell_rise, index_1 0.3294, index_2 0.0648
     specparam delay_CI_S_fall = 0.985685;  // FA_CSINK_X1 related_pin CI, pin S, cell_fall, index_1 0.3294, index_2 0.0648
     (CI => S) = (delay_CI_S_rise, delay_CI_S_fall);
     specparam delay_A_CO_rise = 0.802367;  // FA_CSINK_X1 related_pin A, pin CO, cell_rise, index_1 0.3294, index_2 0.0648

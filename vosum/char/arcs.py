@@ -102,3 +102,22 @@ def worst(delays):
     if len(counts) != 1:
         raise CharError("the candidates were measured at different numbers of points")
     return max(delays, key=lambda c: (sum(delays[c]), c.state()))
+
+
+# A state slower than the sum's pick by less than this at a search point is not swept: signoff's
+# arcs check allows 5 %, and each extra state costs a sweep of 49 transients.
+KEEP_MARGIN = 0.02
+
+
+def winners(delays, margin=KEEP_MARGIN):
+    """The candidates to sweep: the slowest by the sum, and any state slower than it by more
+    than margin at one search point. Two states whose delays cross inside the grid are both
+    swept, and each table point takes the slower; the sum alone once left S's rising tables
+    27 % fast at the grid's middle."""
+    first = worst(delays)
+    out = [first]
+    for k in range(len(delays[first])):
+        best = max(delays, key=lambda c: (delays[c][k], c.state()))
+        if best not in out and delays[best][k] > delays[first][k] * (1 + margin):
+            out.append(best)
+    return out

@@ -123,7 +123,8 @@ def plan(cell, corner, data):
     for related, pin in BETWEEN:
         entry = arc_entry(data, related, pin)
         for edge in ("rise", "fall"):
-            points.append((candidate_of(cell, related, pin, edge, entry[edge]["state"]), slew, load))
+            for state in entry[edge]["state"].split("; "):
+                points.append((candidate_of(cell, related, pin, edge, state), slew, load))
     jobs.append(R.Job("check_between", cell, corner.name,
                       D.sweep_deck(cell, corner, f"{cell} {corner.name}: delays between grid points", points),
                       points))
@@ -167,12 +168,18 @@ def search_delays(cell, corner, data):
 # readings
 # ---------------------------------------------------------------------------------------------
 def between_rows(cell, data, job, values):
-    rows = []
+    """Per arc and edge, the slowest of its swept states in ngspice against the table."""
+    slowest = {}
     for (c, slew, load), value in zip(job.points, values):
-        entry = arc_entry(data, c.related, c.pin)[c.edge]
+        key = (c.related, c.pin, c.edge, slew, load)
+        if key not in slowest or value["delay"] > slowest[key][1]["delay"]:
+            slowest[key] = (c, value)
+    rows = []
+    for (related, pin, edge, slew, load), (c, value) in slowest.items():
+        entry = arc_entry(data, related, pin)[edge]
         table = bilinear(entry["delay"], data["slews"], data["loads"], slew, load)
         share = (table - value["delay"]) / value["delay"]
-        rows.append({"arc": f"{c.related} to {c.pin}", "edge": c.edge, "state": c.state(), "slew": slew,
+        rows.append({"arc": f"{related} to {pin}", "edge": edge, "state": c.state(), "slew": slew,
                      "load": load, "ngspice": value["delay"], "table": table, "share": share,
                      "miss": abs(share) > AGREE})
     return rows
@@ -182,16 +189,16 @@ def state_rows(data, job, values, searched):
     """Per side state, its delays at the search's corner points and at the middle point, and
     its ranks by both; searched maps each state to its corner delays."""
     related, pin, edge = SEARCHED
-    chosen = arc_entry(data, related, pin)[edge]["state"]
+    chosen = arc_entry(data, related, pin)[edge]["state"].split("; ")
     delays = {c.state(): value["delay"] for (c, _, _), value in zip(job.points, values)}
     if set(searched) != set(delays):
         raise CharError("the search and the middle point simulated different side states")
     sums = {state: sum(values) for state, values in searched.items()}
     middle_rank, search_rank = ranks(delays), ranks(sums)
-    if search_rank[chosen] != 1:
-        raise CharError(f"the results name {chosen}, which is not the slowest of their own search")
+    if search_rank[chosen[0]] != 1:
+        raise CharError(f"the results name {chosen[0]} first, which is not the slowest of their own search")
     return [{"state": state, "corners": searched[state], "sum": sums[state], "search_rank": search_rank[state],
-             "delay": delays[state], "rank": middle_rank[state], "chosen": state == chosen}
+             "delay": delays[state], "rank": middle_rank[state], "chosen": state in chosen}
             for state in sorted(delays, key=lambda s: middle_rank[s])]
 
 
@@ -261,7 +268,8 @@ def section_between(cell, rows, results):
     misses = [r for r in rows if r["miss"]]
     worst_row = max(rows, key=lambda r: abs(r["share"]))
     out = ["## 2. Delay between grid points", "", para(
-        f"Each arc below was simulated in the side state its results name, at an input "
+        f"Each arc below was simulated in every side state its results name, and the slowest "
+        f"taken (the side state column names it), at an input "
         f"transition and a load halfway between index {MIDDLE + 1} and index {MIDDLE + 2} of the "
         f"grid (counted from 1), the geometric mean of the two values on each axis: between "
         f"{ps(slews[MIDDLE])} and {ps(slews[MIDDLE + 1])} ps and between {ff(loads[MIDDLE])} and "
@@ -297,13 +305,15 @@ def corner_points(data):
 def section_states(states, results):
     related, pin, edge = SEARCHED
     out = [f"## 3. Side state of {related} to {pin}, output {edge}", "", para(
-        f"The characteriser picks the side state of an arc whose delays at the grid's four "
-        f"corner points add up to the most. For {related} to {pin} with {pin} {edge}, every "
+        f"The characteriser sweeps the side state of an arc whose delays at the grid's four "
+        f"corner points add up to the most, and every state that is the slowest at one of those "
+        f"points; each table point takes the slowest of the swept states. For {related} to "
+        f"{pin} with {pin} {edge}, every "
         f"candidate state was simulated once more at the middle point of the grid (index "
         f"{MIDDLE + 1} on both axes). The tables below list each state with its delays at the "
         f"four corner points from the characteriser's search log, their sum and its rank by "
         f"that sum, then its delay at the middle point and its rank there, the slowest at the "
-        f"middle point first. The state marked yes is the one the results name.")]
+        f"middle point first. The states marked yes are those the results name.")]
     for corner, rows in states.items():
         data = results[corner]
         points = corner_points(data)
@@ -334,17 +344,19 @@ def states_summary(corner, rows, points):
                 f"so the results' delay at that point is {ps(slowest['delay'] - chosen['delay'])} ps or "
                 f"{gap * 100:.1f} % under the worst state's.")
     under = []
+    swept = [r for r in rows if r["chosen"]]
     for k, (slew, load) in enumerate(points):
         worst_row = max(rows, key=lambda r: (r["corners"][k], r["state"]))
-        if worst_row is not chosen and worst_row["corners"][k] > chosen["corners"][k]:
-            share = 1 - chosen["corners"][k] / worst_row["corners"][k]
-            under.append(f"at {ps(slew)} ps and {ff(load)} fF it gives {ps(chosen['corners'][k])} ps against "
+        best = max(r["corners"][k] for r in swept)
+        if not worst_row["chosen"] and worst_row["corners"][k] > best:
+            share = 1 - best / worst_row["corners"][k]
+            under.append(f"at {ps(slew)} ps and {ff(load)} fF the swept states give {ps(best)} ps against "
                          f"{ps(worst_row['corners'][k])} ps of {worst_row['state']}, {share * 100:.1f} % under")
     if under:
-        text += (f" Of the four corner points, it is not the slowest at {len(under)}. "
+        text += (f" Of the four corner points, the swept states miss the slowest at {len(under)}. "
                  + " ".join(f"{line[0].upper()}{line[1:]}." for line in under))
     else:
-        text += " It is the slowest at each of the four corner points."
+        text += " The swept states hold the slowest at each of the four corner points."
     return text
 
 
@@ -352,12 +364,12 @@ def section_settle(settles, results):
     out = ["## 4. max_capacitance in every side state", "", para(
         f"The results give each output the largest load of the grid at which every swept edge, "
         f"driven by the fastest input transition, comes within {D.SETTLE_V * 1000:.0f} mV of its "
-        f"rail within {R.SWING_NS:g} ns of the start of the input ramp. The sweeps hold one side "
-        f"state per arc and output edge. Here every state that switches the output, from every "
-        f"input and for both edges, was simulated at that load and at the next load of the grid, "
+        f"rail within {R.SWING_NS:g} ns of the start of the input ramp. The sweeps hold the side "
+        f"states that the search kept for each arc and output edge. Here every state that "
+        f"switches the output, from every input and for both edges, was simulated at that load and at the next load of the grid, "
         f"with the fastest input transition, and its time to within {D.SETTLE_V * 1000:.0f} mV "
-        f"of the rail read from the start of the input ramp. A state marked swept is the one "
-        f"the results swept; a time above {R.SWING_NS:g} ns is marked with an asterisk.")]
+        f"of the rail read from the start of the input ramp. A state marked swept is one "
+        f"that the results swept; a time above {R.SWING_NS:g} ns is marked with an asterisk.")]
     for (corner, pin), rows in settles.items():
         data = results[corner]
         chosen = max_capacitance(data, pin)

@@ -18,8 +18,8 @@ SETTLE_V = 0.05          # the full-swing rows' bound: an output within 50 mV of
 
 # The output edge takes 5 to 11 ps per fF at typ; the print step follows it, and the step caps
 # the solver's, so a step of a tenth of the edge keeps its 20-80 % time within 1 %. The window
-# after the input ramp is 1.5 times the longest that FA_CSINK_X1 needed at the slow corner to
-# come within 50 mV of its rail (1.05 ns at 1 fF, 10.2 ns at 300 fF).
+# after the input ramp is 1.47 to 1.32 times the longest that FA_CSINK_X1 needed at the slow
+# corner to come within 50 mV of its rail (1.05 ns at 1 fF, 10.2 ns at 300 fF).
 EDGE_BASE = 60e-12
 EDGE_PER_FARAD = 5e-12 / 1e-15
 EDGE_PER_SLEW = 0.04

@@ -15,7 +15,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from vosum.char import deck as D
-from vosum.char.arcs import CELLS, NO_LOGIC, CharError, arcs, candidates, sense, worst
+from vosum.char.arcs import CELLS, NO_LOGIC, CharError, arcs, candidates, sense, winners, worst
 from vosum.cores import usable_cores
 from vosum.rules import pdk_root
 from vosum.views import liberty
@@ -162,14 +162,15 @@ def search_jobs(cell, corner, slews, loads):
 
 
 def sweep_jobs(cell, corner, slews, loads, chosen):
-    """Per arc and output edge, the 7 x 7 grid in its worst side state."""
+    """Per arc and output edge, the 7 x 7 grid in each side state that the search kept."""
     jobs = []
-    for (related, pin, edge), candidate in chosen.items():
-        pts = [(candidate, s, l) for s in slews for l in loads]
-        name = f"sweep_{related}_{pin}_{edge}"
-        check_points(corner.name, pts, f"{cell} {corner.name} {name}")
-        text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: {related} to {pin} {edge}, {candidate.state()}", pts)
-        jobs.append(Job(name, cell, corner.name, text, pts))
+    for (related, pin, edge), kept in chosen.items():
+        for k, candidate in enumerate(kept):
+            pts = [(candidate, s, l) for s in slews for l in loads]
+            name = f"sweep_{related}_{pin}_{edge}_{k}"
+            check_points(corner.name, pts, f"{cell} {corner.name} {name}")
+            text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: {related} to {pin} {edge}, {candidate.state()}", pts)
+            jobs.append(Job(name, cell, corner.name, text, pts))
     return jobs
 
 
@@ -179,11 +180,23 @@ def readings(job, figures, corner):
 
 
 def choose(job, values):
-    """The worst candidate of a search job, by its delays at the four corner points."""
+    """The candidates of a search job to sweep, by their delays at the four corner points."""
     delays = {}
     for (candidate, _, _), value in zip(job.points, values):
         delays.setdefault(candidate, []).append(value["delay"])
-    return worst(delays)
+    return winners(delays)
+
+
+def slowest(swept):
+    """Point by point, the reading of the slowest of the swept side states, with its state."""
+    count = {len(values) for _, values in swept}
+    if len(count) != 1:
+        raise CharError("the swept side states have different numbers of points")
+    out = []
+    for k in range(count.pop()):
+        candidate, values = max(swept, key=lambda pair: (pair[1][k]["delay"], pair[0].state()))
+        out.append((candidate, values[k]))
+    return out
 
 
 def max_capacitance(pin, sweeps, loads):
@@ -191,7 +204,8 @@ def max_capacitance(pin, sweeps, loads):
     input, is within 50 mV of its rail 2 ns after the input starts to move."""
     ok = []
     for k, load in enumerate(loads):
-        settles = [values[k]["settle"] for (related, p, edge), values in sweeps.items() if p == pin]
+        settles = [values[k]["settle"] for (related, p, edge), swept in sweeps.items() if p == pin
+                   for _, values in swept]
         if not settles:
             raise CharError(f"no swept arc ends at {pin}")
         if all(s <= SWING_NS * 1e-9 for s in settles):
@@ -219,6 +233,7 @@ def characterise(cells, corner_names, cores=None):
             plan.append((cell, corner, slews, loads))
     # side states, then the sweeps and the leakage
     searches = [job for cell, corner, slews, loads in plan for job in search_jobs(cell, corner, slews, loads)]
+    # one swept state an arc and edge until the search tells how many it keeps
     sweeps_planned = sum(2 * len(arcs(cell)) * len(slews) * len(loads) + 1 for cell, _, slews, loads in plan)
     progress = [0, sum(len(job.points) for job in searches) + sweeps_planned]
     found = run_all(searches, cores, progress)
@@ -226,8 +241,9 @@ def characterise(cells, corner_names, cores=None):
     for job in searches:
         corner = all_corners[job.corner]
         values = readings(job, found[job.name, job.cell, job.corner], corner)
-        candidate = choose(job, values)
-        chosen.setdefault((job.cell, job.corner), {})[candidate.related, candidate.pin, candidate.edge] = candidate
+        kept = choose(job, values)
+        first = kept[0]
+        chosen.setdefault((job.cell, job.corner), {})[first.related, first.pin, first.edge] = kept
         for (c, slew, load), value in zip(job.points, values):
             if slew == job.points[0][1] and load == job.points[0][2]:
                 charges.setdefault((job.cell, job.corner, c.related, c.input_edge), []).append(value["charge"])
@@ -235,6 +251,7 @@ def characterise(cells, corner_names, cores=None):
     for cell, corner, slews, loads in plan:
         second += sweep_jobs(cell, corner, slews, loads, chosen[cell, corner.name])
         second.append(Job("leakage", cell, corner.name, D.leakage_deck(cell, corner, f"{cell} {corner.name}: leakage per state"), []))
+    progress[1] = progress[0] + sum(max(1, len(job.points)) for job in second)
     swept = run_all(second, cores, progress)
     seconds = time.monotonic() - started
     out = {}
@@ -246,7 +263,8 @@ def characterise(cells, corner_names, cores=None):
         for job in jobs:
             if job.points:
                 c = job.points[0][0]
-                sweeps[c.related, c.pin, c.edge] = readings(job, swept[job.name, cell, corner.name], corner)
+                sweeps.setdefault((c.related, c.pin, c.edge), []).append(
+                    (c, readings(job, swept[job.name, cell, corner.name], corner)))
         leakage = swept["leakage", cell, corner.name]
         out[cell, corner.name] = assemble(cell, corner, slews, loads, chosen[cell, corner.name], sweeps,
                                           charges, leakage, transients, seconds)
@@ -269,7 +287,7 @@ def assemble(cell, corner, slews, loads, chosen, sweeps, charges, leakage, trans
         fall_c = sum(fall) / len(fall) / corner.vdd
         pins.append({"name": name, "direction": "input", "capacitance": (rise_c + fall_c) / 2,
                      "rise_capacitance": rise_c, "fall_capacitance": fall_c})
-    fastest = {key: values[:len(loads)] for key, values in sweeps.items()}
+    fastest = {key: [(c, values[:len(loads)]) for c, values in swept] for key, swept in sweeps.items()}
     for name, function in spec["outputs"].items():
         pins.append({"name": name, "direction": "output", "function": function,
                      "max_capacitance": max_capacitance(name, fastest, loads)})
@@ -286,11 +304,12 @@ def assemble(cell, corner, slews, loads, chosen, sweeps, charges, leakage, trans
     for related, pin in arcs(cell):
         entry = {"related_pin": related, "pin": pin, "sense": sense(cell, related, pin)}
         for edge in ("rise", "fall"):
-            candidate, values = chosen[related, pin, edge], sweeps[related, pin, edge]
-            for k, value in enumerate(values):
+            points = slowest(sweeps[related, pin, edge])
+            values = []
+            for k, (candidate, value) in enumerate(points):
                 load = loads[k % len(loads)]
-                value["energy"] = energy(value, candidate, load, corner.vdd, static, spec["inputs"])
-            entry[edge] = {"state": candidate.state(),
+                values.append(dict(value, energy=energy(value, candidate, load, corner.vdd, static, spec["inputs"])))
+            entry[edge] = {"state": "; ".join(c.state() for c in chosen[related, pin, edge]),
                            "delay": table(values, slews, loads, "delay"),
                            "transition": table(values, slews, loads, "transition"),
                            "energy": table(values, slews, loads, "energy")}

@@ -136,7 +136,7 @@ The method follows the kit's Liberty, from which it reads its numbers, as the ne
 |---|---|
 | table grid | the kit's 7 x 7 template: input transition 18.6 ps to 2.507 ns, load 1 to 300 fF |
 | thresholds | delay at 50 %, transition from 20 to 80 %, the input a straight ramp |
-| side state | every side state and input edge that switches the output, run at the grid's four corner points; the one with the largest sum of delays is swept over all 49 points, in one ngspice process that alters its sources and loads point by point |
+| side state | every side state and input edge that switches the output, run at the grid's four corner points; the one with the largest sum of delays, and any other that is more than 2 % slower at one of those points, is swept over all 49 points in one ngspice process that alters its sources and loads point by point, and each table point takes the slowest of them |
 | pin capacitance | the charge the input source gives over its edge, over VDD, at the fastest input and the smallest load |
 | leakage | one operating point per input vector |
 | internal energy | the supply's charge over the window, less the static current of the start vector up to the output's 50 % crossing and of the end vector after it, less C V^2 of the load on a rising output |
@@ -149,7 +149,7 @@ middle point of the grid (input transition 329.4 ps, load 64.8 fF).
 
 | figure | typ, 1.20 V, 25 C | slow, 1.08 V, 125 C |
 |---|---|---|
-| A to S, S rising (worst side state) | 747 ps (B = 0, CI = 0) | 1637 ps (B = 0, CI = 1) |
+| A to S, S rising (worst side state) | 1019 ps (B = 0, CI = 1) | 1637 ps (B = 0, CI = 1) |
 | A to S, S falling | 997 ps (B = 1, CI = 0) | 1606 ps (B = 1, CI = 0) |
 | CI to CO, CO rising / falling | 787 / 801 ps | 1214 / 1273 ps |
 | sg13g2_xor2_1, A to X, rising / falling | 550 / 451 ps | 807 / 663 ps |

@@ -2,11 +2,11 @@
 
 ## 1. Run
 
-This report was written on 2026-12-20 17:38 UTC by vosum/char/check.py with the command `python
+This report was written on 2026-12-20 18:06 UTC by vosum/char/check.py with the command `python
 -m vosum.char.check FA_CSINK_X1`. The tree was at commit
-38bb115f6fd2e6eb4193353729f7975424202152 (`git describe --always --dirty` gives 38bb115). The
-process could use 2 cores (CPUs 0, 1), and ran as many ngspice processes at a time, each on one
-thread. It made 160 transients of its own, in decks kept under
+df069ddc0ed9b75a27c633364ec9ddb41be002eb (`git describe --always --dirty` gives df069dd-dirty).
+The process could use 2 cores (CPUs 6, 7), and ran as many ngspice processes at a time, each on
+one thread. It made 161 transients of its own, in decks kept under
 build/char/work/CORNER/FA_CSINK_X1/check_*/.
 
 The check reads the characteriser's results build/char/CORNER/FA_CSINK_X1.json. The table below
@@ -15,22 +15,23 @@ characteriser's whole run, every corner together.
 
 | corner | written | commit | cores | transients | seconds |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 2026-12-20 17:33 UTC | 0c7beda | 2 | 732 | 334.9 |
-| slow_1p08V_125C | 2026-12-20 17:33 UTC | 0c7beda | 2 | 732 | 334.9 |
+| typ_1p20V_25C | 2026-12-20 18:06 UTC | df069dd-dirty | 2 | 879 | 188.9 |
+| slow_1p08V_125C | 2026-12-20 18:06 UTC | df069dd-dirty | 2 | 830 | 188.9 |
 
 ## 2. Delay between grid points
 
-Each arc below was simulated in the side state its results name, at an input transition and a
-load halfway between index 4 and index 5 of the grid (counted from 1), the geometric mean of
-the two values on each axis: between 329.4 and 640.8 ps and between 64.80 and 108.00 fF, on a
-grid that both corners share. The delay that ngspice gives there is set against the bilinear
-interpolation of the results' delay table, linear on both axes as a timing tool reads it. The
-difference is the interpolated delay less ngspice's, in percent of ngspice's; a reading agrees
-when within 10 %. The next table gives every reading.
+Each arc below was simulated in every side state its results name, and the slowest taken (the
+side state column names it), at an input transition and a load halfway between index 4 and
+index 5 of the grid (counted from 1), the geometric mean of the two values on each axis:
+between 329.4 and 640.8 ps and between 64.80 and 108.00 fF, on a grid that both corners share.
+The delay that ngspice gives there is set against the bilinear interpolation of the results'
+delay table, linear on both axes as a timing tool reads it. The difference is the interpolated
+delay less ngspice's, in percent of ngspice's; a reading agrees when within 10 %. The next
+table gives every reading.
 
 | corner | arc | output edge | side state | input transition (ps) | load (fF) | ngspice (ps) | interpolated (ps) | difference (%) |
 |---|---|---|---|---|---|---|---|---|
-| typ_1p20V_25C | A to S | rise | B=0 CI=0 A=rise | 459.4 | 83.66 | 891.9 | 890.8 | -0.12 |
+| typ_1p20V_25C | A to S | rise | B=0 CI=1 A=fall | 459.4 | 83.66 | 1143.1 | 1138.6 | -0.40 |
 | typ_1p20V_25C | A to S | fall | B=1 CI=0 A=rise | 459.4 | 83.66 | 1113.8 | 1111.8 | -0.18 |
 | typ_1p20V_25C | CI to CO | rise | A=0 B=1 CI=rise | 459.4 | 83.66 | 974.8 | 970.8 | -0.41 |
 | typ_1p20V_25C | CI to CO | fall | A=0 B=1 CI=fall | 459.4 | 83.66 | 983.6 | 979.9 | -0.37 |
@@ -44,28 +45,26 @@ The largest difference is -0.41 %, CI to CO rise at typ_1p20V_25C. Every reading
 
 ## 3. Side state of A to S, output rise
 
-The characteriser picks the side state of an arc whose delays at the grid's four corner points
-add up to the most. For A to S with S rise, every candidate state was simulated once more at
-the middle point of the grid (index 4 on both axes). The tables below list each state with its
-delays at the four corner points from the characteriser's search log, their sum and its rank by
-that sum, then its delay at the middle point and its rank there, the slowest at the middle
-point first. The state marked yes is the one the results name.
+The characteriser sweeps the side state of an arc whose delays at the grid's four corner points
+add up to the most, and every state that is the slowest at one of those points; each table
+point takes the slowest of the swept states. For A to S with S rise, every candidate state was
+simulated once more at the middle point of the grid (index 4 on both axes). The tables below
+list each state with its delays at the four corner points from the characteriser's search log,
+their sum and its rank by that sum, then its delay at the middle point and its rank there, the
+slowest at the middle point first. The states marked yes are those the results name.
 
 The next table is for typ_1p20V_25C; its delays are in ps, and the middle point is 329.4 ps and
 64.80 fF.
 
 | side state | 18.6 ps, 1.00 fF | 18.6 ps, 300.00 fF | 2507.4 ps, 1.00 fF | 2507.4 ps, 300.00 fF | sum | search rank | middle point | middle rank | chosen |
 |---|---|---|---|---|---|---|---|---|---|
-| B=0 CI=1 A=fall | 525.4 | 1819.8 | 1080.4 | 2371.8 | 5797.4 | 2 | 1018.9 | 1 | no |
+| B=0 CI=1 A=fall | 525.4 | 1819.8 | 1080.4 | 2371.8 | 5797.4 | 2 | 1018.9 | 1 | yes |
 | B=0 CI=0 A=rise | 234.8 | 1521.8 | 1340.0 | 2723.0 | 5819.6 | 1 | 746.6 | 2 | yes |
 | B=1 CI=1 A=rise | 228.1 | 1511.4 | 1333.6 | 2715.3 | 5788.4 | 3 | 739.0 | 3 | no |
 | B=1 CI=0 A=fall | 264.1 | 1525.9 | 632.7 | 1895.9 | 4318.6 | 4 | 730.5 | 4 | no |
 
-At typ_1p20V_25C the chosen state B=0 CI=0 A=rise ranks 2 of 4 at the middle point. The slowest
-there is B=0 CI=1 A=fall at 1018.9 ps, so the results' delay at that point is 272.3 ps or 26.7
-% under the worst state's. Of the four corner points, it is not the slowest at 2. At 18.6 ps
-and 1.00 fF it gives 234.8 ps against 525.4 ps of B=0 CI=1 A=fall, 55.3 % under. At 18.6 ps and
-300.00 fF it gives 1521.8 ps against 1819.8 ps of B=0 CI=1 A=fall, 16.4 % under.
+At typ_1p20V_25C the chosen state B=0 CI=1 A=fall is also the slowest at the middle point. The
+swept states hold the slowest at each of the four corner points.
 
 The next table is for slow_1p08V_125C; its delays are in ps, and the middle point is 329.4 ps
 and 64.80 fF.
@@ -78,8 +77,8 @@ and 64.80 fF.
 | B=1 CI=1 A=rise | 395.0 | 2489.2 | 1599.7 | 3772.8 | 8256.7 | 3 | 1138.7 | 4 | no |
 
 At slow_1p08V_125C the chosen state B=0 CI=1 A=fall is also the slowest at the middle point. Of
-the four corner points, it is not the slowest at 1. At 2507.4 ps and 300.00 fF it gives 3721.7
-ps against 3785.8 ps of B=0 CI=0 A=rise, 1.7 % under.
+the four corner points, the swept states miss the slowest at 1. At 2507.4 ps and 300.00 fF the
+swept states give 3721.7 ps against 3785.8 ps of B=0 CI=0 A=rise, 1.7 % under.
 
 ## 4. max_capacitance in every side state
 
@@ -97,7 +96,7 @@ switch S.
 
 | arc | output edge | side state | swept | at 108.00 fF (ns) | at 180.00 fF (ns) |
 |---|---|---|---|---|---|
-| A to S | rise | B=0 CI=0 A=rise | yes | 1.582 | 2.357 * |
+| A to S | rise | B=0 CI=0 A=rise | no | 1.582 | 2.357 * |
 | A to S | rise | B=0 CI=1 A=fall | no | 1.877 | 2.654 * |
 | A to S | rise | B=1 CI=0 A=fall | no | 1.586 | 2.360 * |
 | A to S | rise | B=1 CI=1 A=rise | no | 1.570 | 2.346 * |
@@ -108,7 +107,7 @@ switch S.
 | B to S | rise | A=0 CI=0 B=rise | no | 1.655 | 2.429 * |
 | B to S | rise | A=0 CI=1 B=fall | no | 1.908 | 2.686 * |
 | B to S | rise | A=1 CI=0 B=fall | no | 1.897 | 2.675 * |
-| B to S | rise | A=1 CI=1 B=rise | yes | 1.663 | 2.438 * |
+| B to S | rise | A=1 CI=1 B=rise | no | 1.663 | 2.438 * |
 | B to S | fall | A=0 CI=0 B=fall | no | 1.554 | 2.226 * |
 | B to S | fall | A=0 CI=1 B=rise | no | 1.745 | 2.423 * |
 | B to S | fall | A=1 CI=0 B=rise | yes | 1.744 | 2.419 * |
@@ -116,14 +115,14 @@ switch S.
 | CI to S | rise | A=0 B=0 CI=rise | no | 1.650 | 2.423 * |
 | CI to S | rise | A=0 B=1 CI=fall | no | 1.645 | 2.419 * |
 | CI to S | rise | A=1 B=0 CI=fall | no | 1.853 | 2.632 * |
-| CI to S | rise | A=1 B=1 CI=rise | yes | 1.644 | 2.417 * |
+| CI to S | rise | A=1 B=1 CI=rise | no | 1.644 | 2.417 * |
 | CI to S | fall | A=0 B=0 CI=fall | no | 1.619 | 2.286 * |
 | CI to S | fall | A=0 B=1 CI=rise | yes | 1.695 | 2.372 * |
 | CI to S | fall | A=1 B=0 CI=rise | no | 1.537 | 2.206 * |
 | CI to S | fall | A=1 B=1 CI=fall | no | 1.629 | 2.295 * |
 
 At the chosen load the slowest state is A=0 CI=1 B=fall (B to S rise, 1.908 ns). Every state
-comes within 50 mV within 2 ns at 108.00 fF. At 180.00 fF 24 of 24 states miss, 6 of them
+comes within 50 mV within 2 ns at 108.00 fF. At 180.00 fF 24 of 24 states miss, 3 of them
 swept, so the swept states themselves refuse the next load.
 
 At typ_1p20V_25C the results give CO a max_capacitance of 64.80 fF; the next load of the grid
@@ -164,7 +163,7 @@ switch S.
 | A to S | fall | B=1 CI=0 A=rise | yes | 1.748 | 2.157 * |
 | A to S | fall | B=1 CI=1 A=fall | no | 1.562 | 1.970 |
 | B to S | rise | A=0 CI=0 B=rise | no | 1.472 | 1.916 |
-| B to S | rise | A=0 CI=1 B=fall | yes | 1.888 | 2.334 * |
+| B to S | rise | A=0 CI=1 B=fall | no | 1.888 | 2.334 * |
 | B to S | rise | A=1 CI=0 B=fall | no | 1.869 | 2.316 * |
 | B to S | rise | A=1 CI=1 B=rise | no | 1.488 | 1.933 |
 | B to S | fall | A=0 CI=0 B=fall | no | 1.494 | 1.901 |
@@ -173,7 +172,7 @@ switch S.
 | B to S | fall | A=1 CI=1 B=fall | no | 1.498 | 1.906 |
 | CI to S | rise | A=0 B=0 CI=rise | no | 1.465 | 1.912 |
 | CI to S | rise | A=0 B=1 CI=fall | no | 1.442 | 1.887 |
-| CI to S | rise | A=1 B=0 CI=fall | yes | 1.796 | 2.242 * |
+| CI to S | rise | A=1 B=0 CI=fall | no | 1.796 | 2.242 * |
 | CI to S | rise | A=1 B=1 CI=rise | no | 1.455 | 1.901 |
 | CI to S | fall | A=0 B=0 CI=fall | no | 1.600 | 2.008 * |
 | CI to S | fall | A=0 B=1 CI=rise | yes | 1.720 | 2.128 * |
@@ -181,7 +180,7 @@ switch S.
 | CI to S | fall | A=1 B=1 CI=fall | no | 1.615 | 2.023 * |
 
 At the chosen load the slowest state is A=0 CI=1 B=fall (B to S rise, 1.888 ns). Every state
-comes within 50 mV within 2 ns at 39.00 fF. At 64.80 fF 10 of 24 states miss, 6 of them swept,
+comes within 50 mV within 2 ns at 39.00 fF. At 64.80 fF 10 of 24 states miss, 4 of them swept,
 so the swept states themselves refuse the next load.
 
 At slow_1p08V_125C the results give CO a max_capacitance of 39.00 fF; the next load of the grid
@@ -213,9 +212,7 @@ The list below says what each reading shows.
 
 1. Between grid points the interpolated delay is within 0.41 % of ngspice's, inside the 10 %
 bound.
-2. At typ_1p20V_25C the side state chosen for A to S rise ranks 2 of 4 at the middle point,
-26.7 % under the slowest state there. This is a miss of the results, whose delay table for that
-arc is too fast at that point.
+2. At typ_1p20V_25C the side state chosen for A to S rise ranks 1 of 4 at the middle point.
 3. At slow_1p08V_125C the side state chosen for A to S rise ranks 1 of 4 at the middle point.
 4. At typ_1p20V_25C, 0 of 24 states of S miss 2 ns at its max_capacitance.
 5. At typ_1p20V_25C, 0 of 12 states of CO miss 2 ns at its max_capacitance.
