@@ -2,11 +2,11 @@
 
 ## 1. Run
 
-This report was written on 2026-12-20 18:06 UTC by vosum/char/check.py with the command `python
+This report was written on 2026-12-20 18:07 UTC by vosum/char/check.py with the command `python
 -m vosum.char.check FA_CSINK_X1`. The tree was at commit
-df069ddc0ed9b75a27c633364ec9ddb41be002eb (`git describe --always --dirty` gives df069dd-dirty).
-The process could use 2 cores (CPUs 6, 7), and ran as many ngspice processes at a time, each on
-one thread. It made 161 transients of its own, in decks kept under
+45b69def50f0007557f4c058b4e387948a87406a (`git describe --always --dirty` gives 45b69de). The
+process could use 2 cores (CPUs 6, 7), and ran as many ngspice processes at a time, each on one
+thread. It made 161 transients of its own, in decks kept under
 build/char/work/CORNER/FA_CSINK_X1/check_*/.
 
 The check reads the characteriser's results build/char/CORNER/FA_CSINK_X1.json. The table below
@@ -84,11 +84,11 @@ swept states give 3721.7 ps against 3785.8 ps of B=0 CI=0 A=rise, 1.7 % under.
 
 The results give each output the largest load of the grid at which every swept edge, driven by
 the fastest input transition, comes within 50 mV of its rail within 2 ns of the start of the
-input ramp. The sweeps hold one side state per arc and output edge. Here every state that
-switches the output, from every input and for both edges, was simulated at that load and at the
-next load of the grid, with the fastest input transition, and its time to within 50 mV of the
-rail read from the start of the input ramp. A state marked swept is the one the results swept;
-a time above 2 ns is marked with an asterisk.
+input ramp. The sweeps hold the side states that the search kept for each arc and output edge.
+Here every state that switches the output, from every input and for both edges, was simulated
+at that load and at the next load of the grid, with the fastest input transition, and its time
+to within 50 mV of the rail read from the start of the input ramp. A state marked swept is one
+that the results swept; a time above 2 ns is marked with an asterisk.
 
 At typ_1p20V_25C the results give S a max_capacitance of 108.00 fF; the next load of the grid
 is 180.00 fF. The fastest input transition is 18.6 ps. The next table gives the 24 states that
