@@ -36,8 +36,8 @@ gds: $(CELLS:%=build/cells/%.pickle)
 # characterisation of the cells on the netlists that signoff extracts, one run for every cell
 # and corner, then the Liberty of each corner and the Verilog models with the typical delays
 CORNERS := typ_1p20V_25C slow_1p08V_125C
-CHARACTERISED := BIAS TAP FILL FA_CSINK_X1
-EXTRACTED := BIAS FA_CSINK_X1
+CHARACTERISED := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
+EXTRACTED := BIAS FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
 build/extracted/%.spice: build/cells/%.pickle
 	signoff extract signoff/vosum.toml $*

@@ -31,6 +31,44 @@ module FA_CPL_X1 (A, AN, B, BN, CI, CIN, S, SN, CO, CON
   assign SN = legal ? ~(A ^ B ^ CI) : 1'bx;
   assign CO = legal ? (A & B) | (CI & (A | B)) : 1'bx;
   assign CON = legal ? ~((A & B) | (CI & (A | B))) : 1'bx;
-  // no specify block: build/lib/vosum_typ_1p20V_25C.lib holds no FA_CPL_X1
+  // path delays of build/lib/vosum_typ_1p20V_25C.lib at the middle point of the kit's grid
+  specify
+    specparam delay_A_S_rise = 0.93727;  // FA_CPL_X1 related_pin A, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_S_fall = 0.840587;  // FA_CPL_X1 related_pin A, pin S, cell_fall, index_1 0.3294, index_2 0.0648
+    (A => S) = (delay_A_S_rise, delay_A_S_fall);
+    specparam delay_B_S_rise = 0.921163;  // FA_CPL_X1 related_pin B, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_S_fall = 0.823687;  // FA_CPL_X1 related_pin B, pin S, cell_fall, index_1 0.3294, index_2 0.0648
+    (B => S) = (delay_B_S_rise, delay_B_S_fall);
+    specparam delay_CI_S_rise = 0.766254;  // FA_CPL_X1 related_pin CI, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_S_fall = 0.646084;  // FA_CPL_X1 related_pin CI, pin S, cell_fall, index_1 0.3294, index_2 0.0648
+    (CI => S) = (delay_CI_S_rise, delay_CI_S_fall);
+    specparam delay_A_SN_rise = 0.918398;  // FA_CPL_X1 related_pin A, pin SN, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_SN_fall = 0.826779;  // FA_CPL_X1 related_pin A, pin SN, cell_fall, index_1 0.3294, index_2 0.0648
+    (A => SN) = (delay_A_SN_rise, delay_A_SN_fall);
+    specparam delay_B_SN_rise = 0.90212;  // FA_CPL_X1 related_pin B, pin SN, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_SN_fall = 0.814698;  // FA_CPL_X1 related_pin B, pin SN, cell_fall, index_1 0.3294, index_2 0.0648
+    (B => SN) = (delay_B_SN_rise, delay_B_SN_fall);
+    specparam delay_CI_SN_rise = 0.742105;  // FA_CPL_X1 related_pin CI, pin SN, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_SN_fall = 0.639545;  // FA_CPL_X1 related_pin CI, pin SN, cell_fall, index_1 0.3294, index_2 0.0648
+    (CI => SN) = (delay_CI_SN_rise, delay_CI_SN_fall);
+    specparam delay_A_CO_rise = 0.93769;  // FA_CPL_X1 related_pin A, pin CO, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_CO_fall = 0.870417;  // FA_CPL_X1 related_pin A, pin CO, cell_fall, index_1 0.3294, index_2 0.0648
+    (A => CO) = (delay_A_CO_rise, delay_A_CO_fall);
+    specparam delay_B_CO_rise = 0.924325;  // FA_CPL_X1 related_pin B, pin CO, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_CO_fall = 0.85334;  // FA_CPL_X1 related_pin B, pin CO, cell_fall, index_1 0.3294, index_2 0.0648
+    (B => CO) = (delay_B_CO_rise, delay_B_CO_fall);
+    specparam delay_CI_CO_rise = 0.761682;  // FA_CPL_X1 related_pin CI, pin CO, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_CO_fall = 0.677293;  // FA_CPL_X1 related_pin CI, pin CO, cell_fall, index_1 0.3294, index_2 0.0648
+    (CI => CO) = (delay_CI_CO_rise, delay_CI_CO_fall);
+    specparam delay_A_CON_rise = 0.951031;  // FA_CPL_X1 related_pin A, pin CON, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_CON_fall = 0.869251;  // FA_CPL_X1 related_pin A, pin CON, cell_fall, index_1 0.3294, index_2 0.0648
+    (A => CON) = (delay_A_CON_rise, delay_A_CON_fall);
+    specparam delay_B_CON_rise = 0.934588;  // FA_CPL_X1 related_pin B, pin CON, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_CON_fall = 0.855291;  // FA_CPL_X1 related_pin B, pin CON, cell_fall, index_1 0.3294, index_2 0.0648
+    (B => CON) = (delay_B_CON_rise, delay_B_CON_fall);
+    specparam delay_CI_CON_rise = 0.775163;  // FA_CPL_X1 related_pin CI, pin CON, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_CON_fall = 0.676817;  // FA_CPL_X1 related_pin CI, pin CON, cell_fall, index_1 0.3294, index_2 0.0648
+    (CI => CON) = (delay_CI_CON_rise, delay_CI_CON_fall);
+  endspecify
 endmodule
 `endcelldefine

@@ -23,6 +23,26 @@ module FA_CSRC_X1 (A, B, CI, S, CO
 `endif
   assign S = A ^ B ^ CI;
   assign CO = (A & B) | (CI & (A | B));
-  // no specify block: build/lib/vosum_typ_1p20V_25C.lib holds no FA_CSRC_X1
+  // path delays of build/lib/vosum_typ_1p20V_25C.lib at the middle point of the kit's grid
+  specify
+    specparam delay_A_S_rise = 1.2016;  // FA_CSRC_X1 related_pin A, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_S_fall = 1.15691;  // FA_CSRC_X1 related_pin A, pin S, cell_fall, index_1 0.3294, index_2 0.0648
+    (A => S) = (delay_A_S_rise, delay_A_S_fall);
+    specparam delay_B_S_rise = 1.23773;  // FA_CSRC_X1 related_pin B, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_S_fall = 1.22102;  // FA_CSRC_X1 related_pin B, pin S, cell_fall, index_1 0.3294, index_2 0.0648
+    (B => S) = (delay_B_S_rise, delay_B_S_fall);
+    specparam delay_CI_S_rise = 1.2124;  // FA_CSRC_X1 related_pin CI, pin S, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_S_fall = 1.18879;  // FA_CSRC_X1 related_pin CI, pin S, cell_fall, index_1 0.3294, index_2 0.0648
+    (CI => S) = (delay_CI_S_rise, delay_CI_S_fall);
+    specparam delay_A_CO_rise = 0.773398;  // FA_CSRC_X1 related_pin A, pin CO, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_A_CO_fall = 0.774493;  // FA_CSRC_X1 related_pin A, pin CO, cell_fall, index_1 0.3294, index_2 0.0648
+    (A => CO) = (delay_A_CO_rise, delay_A_CO_fall);
+    specparam delay_B_CO_rise = 0.765852;  // FA_CSRC_X1 related_pin B, pin CO, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_B_CO_fall = 0.762858;  // FA_CSRC_X1 related_pin B, pin CO, cell_fall, index_1 0.3294, index_2 0.0648
+    (B => CO) = (delay_B_CO_rise, delay_B_CO_fall);
+    specparam delay_CI_CO_rise = 0.76644;  // FA_CSRC_X1 related_pin CI, pin CO, cell_rise, index_1 0.3294, index_2 0.0648
+    specparam delay_CI_CO_fall = 0.774958;  // FA_CSRC_X1 related_pin CI, pin CO, cell_fall, index_1 0.3294, index_2 0.0648
+    (CI => CO) = (delay_CI_CO_rise, delay_CI_CO_fall);
+  endspecify
 endmodule
 `endcelldefine

@@ -16,6 +16,15 @@ CELLS = {
     "FA_CSINK_X1": {"inputs": ("A", "B", "CI"),
                     "outputs": {"S": "A^B^CI", "CO": "(A&B)|(CI&(A|B))"},
                     "fixture": True},
+    "FA_CSRC_X1": {"inputs": ("A", "B", "CI"),
+                   "outputs": {"S": "A^B^CI", "CO": "(A&B)|(CI&(A|B))"},
+                   "fixture": True},
+    # dual rail: each input's complement switches with it, so every vector is a legal one
+    "FA_CPL_X1": {"inputs": ("A", "B", "CI"),
+                  "complements": {"A": "AN", "B": "BN", "CI": "CIN"},
+                  "outputs": {"S": "A^B^CI", "SN": "!(A^B^CI)",
+                              "CO": "(A&B)|(CI&(A|B))", "CON": "!((A&B)|(CI&(A|B)))"},
+                  "fixture": False},
 }
 NO_LOGIC = ("BIAS", "TAP", "FILL")
 

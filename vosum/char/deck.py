@@ -48,12 +48,12 @@ def corners(path=LIMITS):
     return {c.name: c for c in found}
 
 
-def timing(slew, load):
-    """Print step and window of one point."""
+def timing(slew, load, widen=1):
+    """Print step and window of one point; widen multiplies the window after the ramp."""
     edge = EDGE_BASE + EDGE_PER_FARAD * load + EDGE_PER_SLEW * slew
     step = min(STEP_MAX, max(STEP_MIN, edge / 10))
     start = LEAD
-    stop = start + slew / SLEW_SPAN + WINDOW_BASE + WINDOW_PER_FARAD * load
+    stop = start + slew / SLEW_SPAN + widen * (WINDOW_BASE + WINDOW_PER_FARAD * load)
     return step, start, stop
 
 
@@ -72,7 +72,23 @@ def header(cell, corner, title):
     if CELLS[cell]["fixture"]:
         # BIAS draws from a copy of VDD, so its current stays out of the cell's figures.
         lines += ["efixture VDDB 0 VDD 0 1", "xfixture VBN VBP VDDB VSS BIAS"]
+    else:
+        # VBN and VBP reach no device here; a leak of 1 Tohm gives their wiring a DC path
+        lines += ["ropenvbn VBN 0 1e12", "ropenvbp VBP 0 1e12"]
     return lines
+
+
+def ports(cell):
+    """The cell's ports in its CDL order."""
+    return read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell).ports
+
+
+def sources(cell):
+    """Each input source's node and the input whose level it carries, complements inverted."""
+    spec = CELLS[cell]
+    out = [(name, name, False) for name in spec["inputs"]]
+    out += [(other, name, True) for name, other in spec.get("complements", {}).items()]
+    return out
 
 
 def dut(cell):
@@ -81,8 +97,8 @@ def dut(cell):
     ports = read_cdl(ROOT / "cells" / cell / f"{cell}.cdl", cell).ports
     spec = CELLS[cell]
     lines = [f"xdut {' '.join(ports)} {cell}"]
-    for name in spec["inputs"]:
-        lines.append(f"v{name.lower()} {name} 0 PWL(0 0 {LEAD:g} 0 {2 * LEAD:g} 0)")
+    for node, _, _ in sources(cell):
+        lines.append(f"v{node.lower()} {node} 0 PWL(0 0 {LEAD:g} 0 {2 * LEAD:g} 0)")
     for name in spec["outputs"]:
         lines.append(f"c{name.lower()} {name} 0 1f")
     return lines
@@ -93,15 +109,16 @@ def ramp(level0, level1, slew, vdd):
     return f"[ 0 {level0 * vdd:g} {LEAD:g} {level0 * vdd:g} {LEAD + slew / SLEW_SPAN:.6g} {level1 * vdd:g} ]"
 
 
-def point_commands(cell, corner, index, candidate, slew, load):
+def point_commands(cell, corner, index, candidate, slew, load, widen=1):
     """alter lines, the transient and the measures of one point, each measure named _INDEX."""
     spec = CELLS[cell]
     levels = candidate.start()
     after = dict(levels, **{candidate.related: 1 - levels[candidate.related]})
-    step, start, stop = timing(slew, load)
+    step, start, stop = timing(slew, load, widen)
     out = []
-    for name in spec["inputs"]:
-        out.append(f"alter @v{name.lower()}[pwl] = {ramp(levels[name], after[name], slew, corner.vdd)}")
+    for node, name, inverted in sources(cell):
+        first, last = (1 - levels[name], 1 - after[name]) if inverted else (levels[name], after[name])
+        out.append(f"alter @v{node.lower()}[pwl] = {ramp(first, last, slew, corner.vdd)}")
     for name in spec["outputs"]:
         # the output not measured carries no load: 1 aF stands for none
         out.append(f"alter c{name.lower()} {load if name == candidate.pin else 1e-18:.6g}")
@@ -122,16 +139,18 @@ def point_commands(cell, corner, index, candidate, slew, load):
             f"meas tran istatic_{i} avg i(vdd) from={start / 4:.6g} to={start:.6g}",
             f"meas tran qsupply_{i} integ i(vdd) from={start:.6g} to={stop:.6g}",
             f"meas tran qinput_{i} integ i(v{related.lower()}) from={start:.6g} to={stop:.6g}",
+            *[f"meas tran qcomplement_{i} integ i(v{node.lower()}) from={start:.6g} to={stop:.6g}"
+              for node, name, inverted in sources(cell) if inverted and name == related],
             f"echo point_{i}_window = {stop - start:.6g}"]
     return out
 
 
-def sweep_deck(cell, corner, title, points):
+def sweep_deck(cell, corner, title, points, widen=1):
     """One ngspice process for a list of (candidate, slew, load) points."""
     lines = header(cell, corner, title) + dut(cell)
     lines += [".control", "set num_threads=1"]
     for index, (candidate, slew, load) in enumerate(points):
-        lines += point_commands(cell, corner, index, candidate, slew, load)
+        lines += point_commands(cell, corner, index, candidate, slew, load, widen)
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -148,8 +167,9 @@ def leakage_deck(cell, corner, title):
         nets["VDD"] = f"VDD_{v}"
         lines.append(f"xdut{v} {' '.join(nets[p] for p in ports)} {cell}")
         lines.append(f"vdd{v} VDD_{v} 0 {{vdd}}")
-        for name in spec["inputs"]:
-            lines.append(f"v{name.lower()}{v} {name}_{v} 0 {{{levels[name]}*vdd}}")
+        for node, name, inverted in sources(cell):
+            level = 1 - levels[name] if inverted else levels[name]
+            lines.append(f"v{node.lower()}{v} {node}_{v} 0 {{{level}*vdd}}")
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"print i(vdd{v})" for v in vectors]
     lines += ["quit", ".endc", ".end"]

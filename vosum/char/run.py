@@ -28,6 +28,11 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][\w()]*)\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*Error\b|simulation\(s\) aborted|doAnalyses|out of interval|meas\w*\s.*fail",
                    re.M | re.I)
 LEVEL_SHARE = 0.1           # an output must start and end within 10 % of its rails
+# A job whose output has not finished its edge inside the window runs again with the window
+# twice as long, at most twice more: FA_CSRC_X1 at the slow corner needs more than
+# FA_CSINK_X1, on whose edges the window was measured.
+WINDOW_TRIES = 3
+SHORT = re.compile(r"measure\s+(?:tout|ta|tb|settle)_\d+\s+when\(WHEN\) : out of interval")
 SWING_NS = 2.0              # the full-swing rows read the outputs 2 ns after an input change
 
 
@@ -38,6 +43,16 @@ class Job:
     corner: str
     text: str
     points: list             # [(candidate, slew, load)]; empty for an operating point
+    title: str = ""
+    widen: int = 1
+
+    def wider(self):
+        """The same points with the window after each ramp twice as long."""
+        corner = D.corners()[self.corner]
+        widen = self.widen * 2
+        return Job(self.name, self.cell, self.corner,
+                   D.sweep_deck(self.cell, corner, self.title, self.points, widen), self.points,
+                   self.title, widen)
 
 
 def kit_grid(corner):
@@ -93,20 +108,38 @@ def run_job(job):
     log.write_text(text)
     if r.returncode != 0:
         raise CharError(f"{log}: ngspice exited with {r.returncode}")
+    failed = [line for line in text.splitlines() if re.search(r"^\s*Error\b", line)]
+    if job.points and failed and all(SHORT.search(line) for line in failed):
+        return job, None
     return job, read_log(log, text)
 
 
-def run_all(jobs, cores=None, progress=None):
+def run_all(jobs, cores=None, progress=None, again_runs=None):
     """Jobs on a pool of the cores this process may use, with a progress line; progress is
-    [runs done, runs planned] over every pass of the characterisation."""
+    [runs done, runs planned] over every pass of the characterisation, and again_runs counts
+    the transients of jobs run again with a wider window, by cell and corner."""
     cores = cores or usable_cores()
     progress = progress or [0, sum(max(1, len(job.points)) for job in jobs)]
-    results = {}
-    with multiprocessing.Pool(min(cores, len(jobs)) or 1) as pool:
-        for job, figures in pool.imap_unordered(run_job, jobs):
-            progress[0] += max(1, len(job.points))
-            results[job.name, job.cell, job.corner] = figures
-            print(f"char: {progress[0]} of {progress[1]} runs", file=sys.stderr, flush=True)
+    results, pending = {}, list(jobs)
+    while pending:
+        again = []
+        with multiprocessing.Pool(min(cores, len(pending)) or 1) as pool:
+            for job, figures in pool.imap_unordered(run_job, pending):
+                if figures is None:
+                    if job.widen >= 2 ** (WINDOW_TRIES - 1):
+                        raise CharError(f"{WORK / job.corner / job.cell / job.name / 'run.log'}: an output "
+                                        f"has not finished its edge in a window {job.widen} times the first")
+                    again.append(job.wider())
+                    progress[1] += len(job.points)
+                    if again_runs is not None:
+                        again_runs[job.cell, job.corner] = again_runs.get((job.cell, job.corner), 0) + len(job.points)
+                    print(f"char: {job.cell} {job.corner} {job.name} again, window x{job.widen * 2}",
+                          file=sys.stderr, flush=True)
+                    continue
+                progress[0] += max(1, len(job.points))
+                results[job.name, job.cell, job.corner] = figures
+                print(f"char: {progress[0]} of {progress[1]} runs", file=sys.stderr, flush=True)
+        pending = again
     return results
 
 
@@ -134,6 +167,7 @@ def reading(figures, index, candidate, corner, where):
             "supplied": -get("qsupply"),
             "static": -get("istatic"),
             "charge": abs(get("qinput")),
+            "complement": abs(figures[f"qcomplement_{index}"]) if f"qcomplement_{index}" in figures else None,
             "settle": get("settle") - D.LEAD}
 
 
@@ -156,8 +190,8 @@ def search_jobs(cell, corner, slews, loads):
             pts = [(c, s, l) for c in found for s, l in points]
             name = f"search_{related}_{pin}_{edge}"
             check_points(corner.name, pts, f"{cell} {corner.name} {name}")
-            text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: side states of {related} to {pin} {edge}", pts)
-            jobs.append(Job(name, cell, corner.name, text, pts))
+            title = f"{cell} {corner.name}: side states of {related} to {pin} {edge}"
+            jobs.append(Job(name, cell, corner.name, D.sweep_deck(cell, corner, title, pts), pts, title))
     return jobs
 
 
@@ -169,8 +203,8 @@ def sweep_jobs(cell, corner, slews, loads, chosen):
             pts = [(candidate, s, l) for s in slews for l in loads]
             name = f"sweep_{related}_{pin}_{edge}_{k}"
             check_points(corner.name, pts, f"{cell} {corner.name} {name}")
-            text = D.sweep_deck(cell, corner, f"{cell} {corner.name}: {related} to {pin} {edge}, {candidate.state()}", pts)
-            jobs.append(Job(name, cell, corner.name, text, pts))
+            title = f"{cell} {corner.name}: {related} to {pin} {edge}, {candidate.state()}"
+            jobs.append(Job(name, cell, corner.name, D.sweep_deck(cell, corner, title, pts), pts, title))
     return jobs
 
 
@@ -236,7 +270,8 @@ def characterise(cells, corner_names, cores=None):
     # one swept state an arc and edge until the search tells how many it keeps
     sweeps_planned = sum(2 * len(arcs(cell)) * len(slews) * len(loads) + 1 for cell, _, slews, loads in plan)
     progress = [0, sum(len(job.points) for job in searches) + sweeps_planned]
-    found = run_all(searches, cores, progress)
+    again_runs = {}
+    found = run_all(searches, cores, progress, again_runs)
     chosen, charges = {}, {}
     for job in searches:
         corner = all_corners[job.corner]
@@ -244,20 +279,26 @@ def characterise(cells, corner_names, cores=None):
         kept = choose(job, values)
         first = kept[0]
         chosen.setdefault((job.cell, job.corner), {})[first.related, first.pin, first.edge] = kept
+        complements = CELLS[job.cell].get("complements", {})
         for (c, slew, load), value in zip(job.points, values):
             if slew == job.points[0][1] and load == job.points[0][2]:
                 charges.setdefault((job.cell, job.corner, c.related, c.input_edge), []).append(value["charge"])
+                if c.related in complements:
+                    if value["complement"] is None:
+                        raise CharError(f"{job.cell} {job.corner} {job.name}: no charge of {complements[c.related]}")
+                    edge = "fall" if c.input_edge == "rise" else "rise"
+                    charges.setdefault((job.cell, job.corner, complements[c.related], edge), []).append(value["complement"])
     second = []
     for cell, corner, slews, loads in plan:
         second += sweep_jobs(cell, corner, slews, loads, chosen[cell, corner.name])
         second.append(Job("leakage", cell, corner.name, D.leakage_deck(cell, corner, f"{cell} {corner.name}: leakage per state"), []))
     progress[1] = progress[0] + sum(max(1, len(job.points)) for job in second)
-    swept = run_all(second, cores, progress)
+    swept = run_all(second, cores, progress, again_runs)
     seconds = time.monotonic() - started
     out = {}
     for cell, corner, slews, loads in plan:
         transients = sum(len(job.points) for job in searches + second
-                         if job.cell == cell and job.corner == corner.name)
+                         if job.cell == cell and job.corner == corner.name) + again_runs.get((cell, corner.name), 0)
         jobs = [job for job in second if job.cell == cell and job.corner == corner.name]
         sweeps = {}
         for job in jobs:
@@ -278,7 +319,7 @@ def table(values, slews, loads, key):
 def assemble(cell, corner, slews, loads, chosen, sweeps, charges, leakage, transients, seconds):
     spec = CELLS[cell]
     pins = []
-    for name in spec["inputs"]:
+    for name in list(spec["inputs"]) + list(spec.get("complements", {}).values()):
         rise = charges.get((cell, corner.name, name, "rise"))
         fall = charges.get((cell, corner.name, name, "fall"))
         if not rise or not fall:
@@ -287,6 +328,8 @@ def assemble(cell, corner, slews, loads, chosen, sweeps, charges, leakage, trans
         fall_c = sum(fall) / len(fall) / corner.vdd
         pins.append({"name": name, "direction": "input", "capacitance": (rise_c + fall_c) / 2,
                      "rise_capacitance": rise_c, "fall_capacitance": fall_c})
+    order = D.ports(cell)
+    pins.sort(key=lambda pin: order.index(pin["name"]))
     fastest = {key: [(c, values[:len(loads)]) for c, values in swept] for key, swept in sweeps.items()}
     for name, function in spec["outputs"].items():
         pins.append({"name": name, "direction": "output", "function": function,
