@@ -56,8 +56,9 @@ def rounds_line(cell):
     return f"{cell.name}: routed in {channel.rounds} of at most {gridroute.ROUNDS} rounds"
 
 
-# Characterisation and the Liberty and Verilog writers read a built cell but never draw one.
-NOT_LAYOUT = ("vosum/char/", "vosum/views/liberty.py", "vosum/views/verilog.py")
+# Characterisation and the Liberty, Verilog and datasheet writers read a built cell but never
+# draw one.
+NOT_LAYOUT = ("vosum/char/", "vosum/views/liberty.py", "vosum/views/verilog.py", "vosum/views/datasheet.py")
 
 
 def sources(name):
