@@ -9,12 +9,12 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds char lib verilog views reports place sizing test pytest block block-report signoff pending clean $(CELLS)
+.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report signoff pending clean $(CELLS)
 
-# the Liberty and Verilog writers never draw a cell, so they are not a cell build's source
-PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py,$(wildcard vosum/*.py vosum/views/*.py))
+# the Liberty, Verilog and datasheet writers never draw a cell, so they are not a cell build's source
+PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py vosum/views/datasheet.py,$(wildcard vosum/*.py vosum/views/*.py))
 
-all: venv gds lib verilog
+all: venv gds lib verilog datasheets
 
 .venv/done: pyproject.toml
 	python3 -m venv .venv
@@ -56,6 +56,11 @@ lib: $(CORNERS:%=build/lib/vosum_%.lib)
 verilog: lib
 	$(PY) -m vosum.views.verilog $(CELLS) --lib build/lib/vosum_typ_1p20V_25C.lib --out build/verilog
 
+# datasheets from the committed CDL, LEF and Liberty and the kit's LEF and Liberty, each with a
+# picture of its layout from build/gds/
+datasheets: gds
+	$(PY) -m vosum.views.datasheet $(CELLS) --out build/datasheets
+
 # the committed views are copies of build/; signoff's rebuilt check compares the two
 views: gds lib verilog
 	for cell in $(CELLS); do cp build/lef/cells/$$cell.lef cells/$$cell/$$cell.lef; done
@@ -63,6 +68,9 @@ views: gds lib verilog
 	cp build/lef/vosum_site.lef lef/vosum_site.lef
 	mkdir -p lib
 	for corner in $(CORNERS); do cp build/lib/vosum_$$corner.lib lib/vosum_$$corner.lib; done
+	# the datasheets read the committed views, so they are written again after the copies
+	$(PY) -m vosum.views.datasheet $(CELLS) --out build/datasheets
+	for cell in $(CELLS); do cp build/datasheets/$$cell.md cells/$$cell/$$cell.md; done
 
 reports: gds
 	$(PY) -m vosum.cases report

@@ -219,9 +219,9 @@ The findings follow, in the order of the shared review and then the project's ow
        they have no rebuilt pair.
      - medium
      - Every committed view gets a ``[[rebuilt]]`` pair when it first lands.
-     - The LEF, Verilog and Liberty pairs in ``signoff/vosum.toml``; the Verilog models are
-       generated from the CDL and the typical Liberty. Open for datasheets, which are not
-       built yet.
+     - The LEF, Verilog, Liberty and datasheet pairs in ``signoff/vosum.toml``; the Verilog
+       models are generated from the CDL and the typical Liberty, and the datasheets from the
+       committed CDL, LEF and Liberty (``tests/test_datasheet.py``).
    * - R3-3
      - A DC release criterion started from zero finds the released solution and passes a
        restorer that holds SI high from one vector into the next.
@@ -241,9 +241,10 @@ The findings follow, in the order of the shared review and then the project's ow
      - medium
      - CI characterises into ``build/lib/`` and ``rebuilt`` compares the committed Liberty;
        the budget is set from one adder timed first.
-     - ``make`` characterises FA_CSINK_X1, BIAS, TAP and FILL into ``build/lib/`` and signoff
-       ``rebuilt`` compares the committed Liberty. Open for FA_CSRC_X1 and FA_CPL_X1 (pending
-       rows ``vosum:liberty:*`` and ``vosum:arcs:*``).
+     - ``make`` characterises all six cells into ``build/lib/`` and signoff ``rebuilt``
+       compares the committed Liberty; ``liberty`` and ``arcs`` pass for all six at both
+       corners. The budget's projection for the whole library is open (pending row
+       ``plan:budget:characterisation``).
    * - R3-5
      - FA_CPL_X1 is a 30-device cascade, not the specification's 32-device adder, and a
        device-count test of 30 passes it without the miss written anywhere.

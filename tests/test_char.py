@@ -358,3 +358,53 @@ def test_a_garbled_function_fails():
     # an input the vector does not hold
     with pytest.raises((CharError, KeyError)):
         evaluate("A & D", {"A": 1, "B": 0})
+
+
+# dual rail: a complement switches with its input, so no illegal vector is ever simulated
+def alters(deck_text):
+    """Per point, each source's PWL values as written in its alter line."""
+    points, current = [], {}
+    for line in deck_text.splitlines():
+        if line.startswith("alter @v"):
+            name = line.split("[")[0][len("alter @v"):]
+            current[name] = [float(v) for v in line.split("[ ")[1].split(" ]")[0].split()]
+        elif line.startswith("tran "):
+            points.append(current)
+            current = {}
+    return points
+
+
+def test_dual_rail_decks_switch_each_complement_with_its_input(tmp_path, monkeypatch):
+    cell = "FA_CPL_X1"
+    monkeypatch.setattr(D, "EXTRACTED", tmp_path)
+    (tmp_path / f"{cell}.spice").write_text(f"* {cell}\n")
+    pairs = CELLS[cell]["complements"]
+    count = 0
+    for related, pin in [("A", "S"), ("B", "CON"), ("CI", "SN")]:
+        for edge, found in candidates(cell, related, pin).items():
+            points = [(c, 18.6e-12, 1e-15) for c in found]
+            for point in alters(D.sweep_deck(cell, TYP, "dual rail", points)):
+                for true, complement in pairs.items():
+                    a, b = point[true.lower()], point[complement.lower()]
+                    # values 1, 3 and 5 are the levels before, at and after the ramp
+                    for k in (1, 3, 5):
+                        assert a[k] + b[k] == pytest.approx(TYP.vdd), (related, pin, edge, true)
+                count += 1
+    assert count > 0
+
+
+def test_dual_rail_candidates_are_over_the_true_inputs_only():
+    for related, pin in [("A", "S"), ("CI", "CO")]:
+        for found in candidates("FA_CPL_X1", related, pin).values():
+            for c in found:
+                assert {name for name, _ in c.side} | {c.related} == {"A", "B", "CI"}
+
+
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_dual_rail_worst_state_in_both_orders(order):
+    found = candidates("FA_CPL_X1", "A", "S")["rise"]
+    slow, fast = found[0], found[1]
+    delays = {slow: [30e-12, 30e-12, 30e-12, 30e-12], fast: [20e-12, 20e-12, 20e-12, 20e-12]}
+    if order == "reversed":
+        delays = dict(reversed(delays.items()))
+    assert winners(delays) == [slow]

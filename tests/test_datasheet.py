@@ -222,9 +222,14 @@ def test_a_state_just_past_the_kits_largest_leakage_is_standing(tmp_path, files,
     watts, _ = D.largest_leakage(D.read_library(files.kit_liberty(corner), corner))
     value = f"{watts / 1e-12 + step:.2f}"      # the Liberty's leakage unit is 1 pW
     path = copy.liberty(corner)
-    text, count = re.subn(r'value : \S+;(\s*when : "!A&!B&!CI";)', rf"value : {value};\1", path.read_text())
+    text = path.read_text()
+    # only ADDER's state: the other adders of the Liberty have the same one
+    start = text.index(f"cell ({ADDER})")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    block, count = re.subn(r'value : \S+;(\s*when : "!A&!B&!CI";)', rf"value : {value};\1", text[start:end])
     assert count == 1
-    path.write_text(text)
+    path.write_text(text[:start] + block + text[end:])
     row = next(l for l in D.text(ADDER, copy).splitlines() if l.startswith("| `!A&!B&!CI`"))
     assert ("standing current" in row.split("|")[2]) == marked, row
 

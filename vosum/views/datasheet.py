@@ -14,7 +14,8 @@ from pathlib import Path
 
 from vosum.cdl import CdlError, read_cdl
 from vosum.char.arcs import CharError
-from vosum.char.deck import corners as specification_corners
+from vosum.char.deck import SETTLE_V, corners as specification_corners
+from vosum.char.run import SWING_NS
 from vosum.views import liberty
 from vosum.views.lef import write
 
@@ -663,6 +664,13 @@ def _ports(cell, files):
             if cell.entries:
                 out[-1] += (" The Liberty figures were taken with an extracted BIAS that draws from a copy "
                             "of VDD, so BIAS's current is in neither this cell's leakage nor its energy.")
+    passing = [port for port in cell.cdl.ports if cell.cdl.directions[port] == "INPUT"
+               and any(port in (device.d, device.s) for device in cell.cdl.devices)]
+    if passing and logic:
+        out += ["", f"In the CDL, {listed(passing)} also reach the channels of pass devices. Their "
+                    "capacitance is the charge that an ideal source gives over an edge, which includes "
+                    "charge passed on through those channels, and a real driver's strength sets the "
+                    "delay of their arcs, which the block's ripple bench measures."]
     return out
 
 
@@ -752,11 +760,34 @@ def _leakage(cell, files):
     return out
 
 
+def smallest_load(entry, where):
+    """The first load of the grid of the cell's timing tables."""
+    for pin in entry.cell.all("pin"):
+        for timing in pin.all("timing"):
+            (_, loads), _ = _table(timing, "cell_rise", where)
+            return loads[0] * entry.library.scale["capacitance"]
+    raise DatasheetError(f"{where}: no timing table")
+
+
 def _loads(cell, files):
     rows = [(pin, *(ff(cell.entries[corner].outputs[pin][1]) for corner in cell.corners))
             for pin in cell.entries[cell.corners[0]].outputs]
-    return ([f"The next table gives the max_capacitance of each output from {_libraries(cell, files)}.", ""]
-            + table(("output", *(f"{corner} (fF)" for corner in cell.corners)), rows))
+    out = ([f"The next table gives the max_capacitance of each output from {_libraries(cell, files)}.", ""]
+           + table(("output", *(f"{corner} (fF)" for corner in cell.corners)), rows))
+    out += ["", f"Each max_capacitance is the largest load of the grid at which every characterised "
+                f"edge of the output, driven by the grid's fastest input transition, comes within "
+                f"{SETTLE_V * 1000:.0f} mV of its rail {SWING_NS:g} ns after the input starts, as the "
+                f"full-swing rows ask. Above it the delay tables still give the 50 % crossing, but the "
+                f"output has not finished its restore when those rows read it."]
+    for corner in cell.corners:
+        entry = cell.entries[corner]
+        least = smallest_load(entry, f"{files.liberty(corner)}: cell {cell.name}")
+        short = [pin for pin, (_, load) in entry.outputs.items() if abs(load - least) <= liberty.SAME * least]
+        if short:
+            out[-1] += (f" At {corner}, {listed(short)} {'meets' if len(short) == 1 else 'meet'} this only "
+                        f"at the grid's smallest load, {ff(least)} fF: at every larger load the restore "
+                        f"has not finished {SWING_NS:g} ns after the input.")
+    return out
 
 
 def _kit(cell, files):

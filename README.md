@@ -18,10 +18,11 @@ the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and OpenRO
     make test
 
 `make` builds a `.venv` with the Python packages, then the GDS and LEF of every cell, then
-characterises the cells that the Liberty holds on the netlists that `signoff extract` writes, and
-writes the Liberty of both corners and every cell's Verilog model (section 6), all into `build/`
-and nowhere else. `make views` copies the views that `make` wrote into their committed places
-(`cells/NAME/NAME.lef`, `cells/NAME/NAME.v`, `lef/vosum_site.lef`, `lib/vosum_CORNER.lib`); a
+characterises the cells on the netlists that `signoff extract` writes, and
+writes the Liberty of both corners, every cell's Verilog model and every cell's datasheet
+(section 6), all into `build/` and nowhere else. `make views` copies the views that `make` wrote
+into their committed places (`cells/NAME/NAME.lef`, `cells/NAME/NAME.v`, `cells/NAME/NAME.md`,
+`lef/vosum_site.lef`, `lib/vosum_CORNER.lib`); a
 change that moves a view commits the copy with it, and signoff's `rebuilt` check fails a
 committed view that differs from its `build/` copy.
 `make test` places and routes the block rca8_all (`make block`, section 5), runs pytest, then
@@ -62,8 +63,8 @@ The next table gives what each folder holds.
 
 | folder | contents |
 |---|---|
-| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), the BBL-PT adders' device groups (`bblpt.py`), room search (`place.py`), sizing grid (`sizing.py`), characteriser (`char/`), LEF, Liberty and Verilog writers (`views/`) |
-| `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated into `build/`, copied here by `make views`), `NAME.v` (the model, generated from the CDL and the typical Liberty into `build/`, copied here by `make views`), `sizing.toml` (the sizing grid, where the cell has one) |
+| `vosum/` | rule table (`rules.py`), template numbers (`template.py`), device primitives, cell frame, channel router (`router.py`), grid router (`gridroute.py`), net checker (`connectivity.py`), pin access (`pinaccess.py`), the BBL-PT adders' device groups (`bblpt.py`), room search (`place.py`), sizing grid (`sizing.py`), characteriser (`char/`), LEF, Liberty, Verilog and datasheet writers (`views/`) |
+| `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated into `build/`, copied here by `make views`), `NAME.v` (the model, generated from the CDL and the typical Liberty into `build/`, copied here by `make views`), `NAME.md` (the datasheet, generated from the committed CDL, LEF and Liberty and the kit's LEF and Liberty into `build/datasheets/` beside a picture of the layout, copied here by `make views`), `sizing.toml` (the sizing grid, where the cell has one) |
 | `lef/` | `vosum_site.lef` (generated into `build/`, copied here by `make views`) |
 | `lib/` | `vosum_typ_1p20V_25C.lib` and `vosum_slow_1p08V_125C.lib` (characterised into `build/lib/` by `make`, copied here by `make views`) |
 | `blocks/rca8/` | the block rca8_all: `rca8.py` (its Verilog, CDL and placement plan), `flow/` (the OpenROAD steps in Tcl), `merge.py` (the routed DEF merged with the cells' GDS in KLayout), `placed.py` (the bias column and row checks of the placed block), `report.py` (`reports/rca8_block.md`) |
@@ -80,14 +81,19 @@ sites are those of the SIZE line of the committed LEF, on the site of 0.48 x 5.0
 cell's figures (area, checks, swing, static current) stand in the report that the last column
 names, with the run that made them.
 
-| cell | ports (CDL order) | devices | sites | report |
-|---|---|---|---|---|
-| BIAS | VBN VBP VDD VSS | 4 | 10 | `reports/bias.md` |
-| TAP | VDD VSS VBN VBP | 0 | 2 | `reports/bias.md` |
-| FILL | VDD VSS VBN VBP | 0 | 1 | `reports/bias.md` |
-| FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 45 | `reports/fa_csink.md` |
-| FA_CSRC_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 84 | `reports/fa_csrc.md` |
-| FA_CPL_X1 | A AN B BN CI CIN S SN CO CON VDD VSS VBN VBP | 30 | 43 | `reports/fa_cpl.md` |
+| cell | ports (CDL order) | devices | sites | datasheet | report |
+|---|---|---|---|---|---|
+| BIAS | VBN VBP VDD VSS | 4 | 10 | `cells/BIAS/BIAS.md` | `reports/bias.md` |
+| TAP | VDD VSS VBN VBP | 0 | 2 | `cells/TAP/TAP.md` | `reports/bias.md` |
+| FILL | VDD VSS VBN VBP | 0 | 1 | `cells/FILL/FILL.md` | `reports/bias.md` |
+| FA_CSINK_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 45 | `cells/FA_CSINK_X1/FA_CSINK_X1.md` | `reports/fa_csink.md` |
+| FA_CSRC_X1 | A B CI S CO VDD VSS VBN VBP | 31 | 84 | `cells/FA_CSRC_X1/FA_CSRC_X1.md` | `reports/fa_csrc.md` |
+| FA_CPL_X1 | A AN B BN CI CIN S SN CO CON VDD VSS VBN VBP | 30 | 43 | `cells/FA_CPL_X1/FA_CPL_X1.md` | `reports/fa_cpl.md` |
+
+Each cell's datasheet gives its function, ports, devices and size, and for a cell with logic
+its worst arc, leakage per state and output loads at both corners from the Liberty; each
+adder's sets it beside a full adder mapped onto the kit's cells (50.8 um2) and the kit's
+sg13g2_xor2_1.
 
 All six cells are drawn and pass signoff's drc, lvs, pex, lef, abutment and original checks,
 and the three adders pass logic at both corners of the specification; FA_CPL_X1 is driven with
@@ -120,15 +126,17 @@ violations and step times stand in `reports/rca8_block.md`, with the run that ma
 
 ## 6. Liberty and Verilog
 
-`make` characterises FA_CSINK_X1 at both corners of the specification on the netlist that
-`signoff extract` writes, with its VBN and VBP from an extracted BIAS that draws from a copy of
-VDD, so that BIAS's current is not the adder's. `vosum/char/` runs ngspice with the kit's
-`.spiceinit` and corner libraries, one thread a process, on a pool of the cores the process may
-use, and prints its progress as runs done of runs planned. `vosum/views/liberty.py` writes
-`lib/vosum_typ_1p20V_25C.lib` and `lib/vosum_slow_1p08V_125C.lib` from the runs, and
-`vosum/views/verilog.py` writes each cell's model. BIAS, TAP and FILL stand in the Liberty
-as the kit lists cells with no logic, with their area and no pin; BIAS's standing power is its
-leakage, 20.1 uW at typ and 8.7 uW at slow.
+`make` characterises the three adders at both corners of the specification on the netlists that
+`signoff extract` writes. FA_CSINK_X1 and FA_CSRC_X1 take VBN and VBP from an extracted BIAS
+that draws from a copy of VDD, so that BIAS's current is not the adder's. FA_CPL_X1 is driven as
+a dual-rail cell: each complement input switches with its input, so no illegal vector is ever
+simulated, and its VBN and VBP, which reach no device, are held at 0 V. `vosum/char/` runs
+ngspice with the kit's `.spiceinit` and corner libraries, one thread a process, on a pool of the
+cores the process may use, and prints its progress as runs done of runs planned.
+`vosum/views/liberty.py` writes `lib/vosum_typ_1p20V_25C.lib` and
+`lib/vosum_slow_1p08V_125C.lib` from the runs, and `vosum/views/verilog.py` writes each cell's
+model. BIAS, TAP and FILL stand in the Liberty as the kit lists cells with no logic, with their
+area and no pin; BIAS's standing power is its leakage, 20.1 uW at typ and 8.7 uW at slow.
 
 The method follows the kit's Liberty, from which it reads its numbers, as the next table shows.
 
@@ -137,32 +145,45 @@ The method follows the kit's Liberty, from which it reads its numbers, as the ne
 | table grid | the kit's 7 x 7 template: input transition 18.6 ps to 2.507 ns, load 1 to 300 fF |
 | thresholds | delay at 50 %, transition from 20 to 80 %, the input a straight ramp |
 | side state | every side state and input edge that switches the output, run at the grid's four corner points; the one with the largest sum of delays, and any other that is more than 2 % slower at one of those points, is swept over all 49 points in one ngspice process that alters its sources and loads point by point, and each table point takes the slowest of them |
+| window | 1.5 ns and 40 ps per fF of load after the input ramp; a sweep whose output has not finished its edge runs again with the window twice as long, at most twice |
 | pin capacitance | the charge the input source gives over its edge, over VDD, at the fastest input and the smallest load |
 | leakage | one operating point per input vector |
 | internal energy | the supply's charge over the window, less the static current of the start vector up to the output's 50 % crossing and of the end vector after it, less C V^2 of the load on a rising output |
 | max_capacitance | the largest load of the grid at which every swept edge of the output, driven by the fastest input, is within 50 mV of its rail 2 ns after the input starts, as the full-swing rows ask |
 
-The next table gives FA_CSINK_X1's figures from the characterisation that `make` ran on the
-commit that added the characteriser to it (on 6 cores; the figures do not depend on the
-cores), beside sg13g2_xor2_1's A to X delay from the kit's Liberty, all at the
-middle point of the grid (input transition 329.4 ps, load 64.8 fF).
+The next table gives each adder's slowest arc at the middle point of the grid (input transition
+329.4 ps, load 64.8 fF), its internal energy (rising plus falling output), its mean leakage and
+the max_capacitance of its outputs, from the characterisation that `make` ran for the commit
+that brought FA_CSRC_X1 and FA_CPL_X1 into the Liberty (on 4 and 2 cores; the figures do not
+depend on the cores). The kit's sg13g2_xor2_1, A to X, stands beside them from the kit's own
+Liberty at the same point, and the kit's full adder of two sg13g2_xor2_1, one sg13g2_and2_1 and
+one sg13g2_a21o_1 takes 50.8 um2 by the SIZE lines of its LEF.
 
-| figure | typ, 1.20 V, 25 C | slow, 1.08 V, 125 C |
-|---|---|---|
-| A to S, S rising (worst side state) | 1019 ps (B = 0, CI = 1) | 1637 ps (B = 0, CI = 1) |
-| A to S, S falling | 997 ps (B = 1, CI = 0) | 1606 ps (B = 1, CI = 0) |
-| CI to CO, CO rising / falling | 787 / 801 ps | 1214 / 1273 ps |
-| sg13g2_xor2_1, A to X, rising / falling | 550 / 451 ps | 807 / 663 ps |
-| input capacitance of A, B, CI | 7.9, 7.4, 7.4 fF | 7.8, 7.3, 7.3 fF |
-| max_capacitance of S / CO | 108 / 64.8 fF | 39 / 39 fF |
-| leakage, S = 0 (four states) | 0.19 to 0.20 nW | 0.9 to 1.3 nW |
-| standing power, S = 1 (four states) | 24.2 uW | 12.7 uW |
+| cell | corner | slowest arc | delay | energy | mean leakage | max_capacitance |
+|---|---|---|---|---|---|---|
+| FA_CSINK_X1 | typ | B to S, rising | 1032 ps | 48.6 fJ | 12.1 uW | S 108 fF, CO 64.8 fF |
+| FA_CSINK_X1 | slow | B to S, rising | 1673 ps | 37.5 fJ | 6.35 uW | 39 fF |
+| FA_CSRC_X1 | typ | B to S, rising | 1238 ps | 124.9 fJ | 2.64 uW | 64.8 fF |
+| FA_CSRC_X1 | slow | B to S, falling | 2227 ps | 103.5 fJ | 0.76 uW | S 1 fF, CO 39 fF |
+| FA_CPL_X1 | typ | A to CON, rising | 951 ps | 88.7 fJ | 0.23 nW | 64.8 fF |
+| FA_CPL_X1 | slow | A to CON, rising | 1443 ps | 69.4 fJ | 1.15 nW | 39 fF |
+| sg13g2_xor2_1 | typ | A to X, rising / falling | 550 / 451 ps | 15.9 fJ | 0.18 nW | 300 fF |
+| sg13g2_xor2_1 | slow | A to X, rising / falling | 807 / 663 ps | 12.4 fJ | 0.86 nW | 300 fF |
 
-FA_CSINK_X1 draws about 20 uA in the four states in which S is 1: there SI is low, and the
-restorer's PMOS that SI drives conducts into the current sink. The kit's cells draw nanowatts. signoff's `liberty` and `arcs` checks pass for FA_CSINK_X1, BIAS, TAP and FILL
-at both corners; FA_CSRC_X1 and FA_CPL_X1 are not characterised yet and stand in
-`signoff/pending`. Each model's `specify` delays are the typical Liberty's cell_rise and
-cell_fall at the middle point of the grid, each named in a comment beside it.
+The BBL-PT adders' mean leakage is a standing current in half their states: FA_CSINK_X1 draws
+about 20 uA at typ where S is 1 (SI low, and the restorer's PMOS that SI drives conducts into
+the current sink), and FA_CSRC_X1 about 4.4 uA where S is 0. The kit's cells and FA_CPL_X1 draw
+nanowatts. At the slow corner FA_CSRC_X1's S comes within 50 mV of its rail inside 2 ns only at
+the grid's smallest load, 1 fF, so its Liberty gives S a max_capacitance of 1 fF there: the delay
+tables hold the 50 % crossings at every load, but above 1 fF the restore has not finished when
+the full-swing row reads S, which is its open row in `signoff/pending`. FA_CPL_X1's inputs A,
+AN, CI and CIN drive pass diffusion, so their capacitance is the charge an ideal source gives,
+10 to 13 fF, and a real driver slows its arcs; the block's ripple bench measures that.
+
+signoff's `liberty` and `arcs` checks pass for all six cells at both corners. Each model's
+`specify` delays are the typical Liberty's cell_rise and cell_fall at the middle point of the
+grid, each named in a comment beside it, and FA_CPL_X1's model drives X on its outputs when a
+pair is not complementary.
 
 ## 7. CI steps
 

@@ -1,0 +1,36 @@
+# FILL
+
+This datasheet is written by vosum/views/datasheet.py from cells/FILL/FILL.cdl, cells/FILL/FILL.lef, lef/vosum_site.lef, lib/vosum_typ_1p20V_25C.lib and lib/vosum_slow_1p08V_125C.lib, and from the kit's $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib. Its Liberty figures come from the characterisation that `make` runs on the netlists that `signoff extract` writes. `make` draws the layout into build/datasheets/FILL.png from build/gds/FILL.gds, in the kit's layer colours of $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp; the picture is not committed.
+
+## 1. Function
+
+cells/FILL/FILL.cdl describes FILL in its banner line as "one site of rails and tracks, no device". lib/vosum_typ_1p20V_25C.lib and lib/vosum_slow_1p08V_125C.lib give it no pin and mark it dont_touch, dont_use and is_filler_cell.
+
+## 2. Ports
+
+The next table gives the ports in the CDL's order, with the direction of the CDL's PININFO and the use of the LEF.
+
+| port | direction (cells/FILL/FILL.cdl) | use (cells/FILL/FILL.lef) |
+|---|---|---|
+| VDD | inout | power, joined by abutment |
+| VSS | inout | ground, joined by abutment |
+| VBN | inout | signal, joined by abutment |
+| VBP | inout | signal, joined by abutment |
+
+In the CDL, VBN reaches no device. VBP reaches no device.
+
+## 3. Devices
+
+cells/FILL/FILL.cdl holds no device.
+
+## 4. Size
+
+The next table gives the size from the SIZE line of cells/FILL/FILL.lef, in sites of vosum_site (0.48 x 5.04 um, lef/vosum_site.lef).
+
+| width (um) | height (um) | sites | area (um2) |
+|---|---|---|---|
+| 0.48 | 5.04 | 1 | 2.4192 |
+
+## 5. Power
+
+lib/vosum_typ_1p20V_25C.lib and lib/vosum_slow_1p08V_125C.lib give FILL a cell_leakage_power of 0 W at typ_1p20V_25C and 0 W at slow_1p08V_125C.
