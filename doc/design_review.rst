@@ -167,9 +167,9 @@ The findings follow, in the order of the shared review and then the project's ow
      - Characterisation needs about 10,100 runs, not 6,000.
      - low
      - The count is restated; the budget is set from one adder timed at both corners.
-     - FA_CSINK_X1 at both corners with BIAS, TAP and FILL, 1,709 transients, took 189 s on
-       2 cores (about 0.22 s of a core a transient, sweeps inside one ngspice process that
-       alters its sources). The twelve cells' projection is about 22 minutes on 2 cores, over
+     - The six cells at both corners, 6,476 transients, took 741 s in the clean-clone CI run
+       on 2 cores (about 0.23 s of a core a transient, sweeps inside one ngspice process that
+       alters its sources). The twelve cells' projection is about 21 minutes on 2 cores, over
        the 18 of the budget: open (pending row ``plan:budget:characterisation``).
    * - C1
      - An unloaded S hides a restore that a load would slow.

@@ -16,8 +16,8 @@ from pathlib import Path
 from vosum.cdl import read_cdl
 from vosum.cell import ROOT
 from vosum.cores import usable_cores
-from vosum.rules import R, pdk_root
-from vosum.spice import subckt
+from vosum.rules import R
+from vosum.spice import run_batch, subckt
 
 SUPPLIES = ("VDD", "VSS")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -243,24 +243,17 @@ def run_deck(folder, text, reuse=False):
     deck_file, log = folder / "run.sp", folder / "run.log"
     if reuse and deck_file.exists() and log.exists() and deck_file.read_text() == text:
         return figures(log, log.read_text())
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = pdk_root() / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
     # a failed run keeps no run.log, so that reuse runs it again
     failed = folder / "run.failed.log"
     log.unlink(missing_ok=True)
     failed.unlink(missing_ok=True)
-    deck_file.write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                           timeout=RUN_LIMIT_S, env=env)
+        code, output = run_batch(folder, text, RUN_LIMIT_S)
     except subprocess.TimeoutExpired:
         raise SizingError(f"{folder / 'run.sp'}: ngspice did not finish")
-    output = r.stdout + r.stderr
-    if r.returncode != 0:
+    if code != 0:
         failed.write_text(output)
-        raise SizingError(f"{failed}: ngspice exited with {r.returncode}")
+        raise SizingError(f"{failed}: ngspice exited with {code}")
     try:
         figs = figures(failed, output)
     except SizingError:

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import multiprocessing
-import os
 import re
 import subprocess
 import sys
@@ -17,7 +16,7 @@ from pathlib import Path
 from vosum.char import deck as D
 from vosum.char.arcs import CELLS, NO_LOGIC, CharError, arcs, candidates, sense, winners, worst
 from vosum.cores import usable_cores
-from vosum.rules import pdk_root
+from vosum.spice import run_batch
 from vosum.views import liberty
 
 ROOT = D.ROOT
@@ -92,22 +91,15 @@ def read_log(path, text):
 def run_job(job):
     """One ngspice process in its own folder, one thread; returns the job and its figures."""
     folder = WORK / job.corner / job.cell / job.name
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = pdk_root() / "libs.tech" / "ngspice"
-    (folder / ".spiceinit").write_text((kit / ".spiceinit").read_text())
-    (folder / "run.sp").write_text(job.text)
     log = folder / "run.log"
     log.unlink(missing_ok=True)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        r = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                           timeout=RUN_LIMIT_S, env=env)
+        code, text = run_batch(folder, job.text, RUN_LIMIT_S)
     except subprocess.TimeoutExpired:
         raise CharError(f"{folder / 'run.sp'}: ngspice did not finish")
-    text = r.stdout + r.stderr
     log.write_text(text)
-    if r.returncode != 0:
-        raise CharError(f"{log}: ngspice exited with {r.returncode}")
+    if code != 0:
+        raise CharError(f"{log}: ngspice exited with {code}")
     failed = [line for line in text.splitlines() if re.search(r"^\s*Error\b", line)]
     if job.points and failed and all(SHORT.search(line) for line in failed):
         return job, None

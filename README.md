@@ -187,34 +187,27 @@ pair is not complementary.
 
 ## 7. CI steps
 
-The times below come from one run of `.ci/run` on the commit that widened FA_CSRC_X1's pass
-network and named it in the pending list (8729dfc), in a clean clone with an empty HOME and a
-copy of the shared folder beside it, on an 8-core machine pinned to 2 cores with
-`taskset -c 0,1`. That run took 951 s in all and ended with `SIGNOFF OPEN`. The Debian packages
-were already installed on that machine, so on a new machine `apt-get update` and the install
-add their download time. The next table gives each step's line in the plan and its measured
-time, both on 2 cores. The signoff time is the `make test` step less pytest and the pending
-print.
+The times below come from one run of `.ci/run` on the commit that brought the datasheets in
+(c3ddac1), in a clean clone with an empty HOME and a copy of the shared folder beside it, on an
+8-core machine pinned to 2 cores with `taskset -c 0,1`. That run took 1862 s in all and ended
+with `SIGNOFF OPEN`, the full-swing rows of `signoff/pending` its only open items. The Debian
+packages were already installed on that machine, so on a new machine `apt-get update` and the
+install add their download time. The next table gives each step's line in the plan and its
+measured time, both on 2 cores. The `make` step is split by the characteriser's own clock, and
+the signoff time is the `make test` step less the block, pytest and the pending print.
 
 | step | budget | measured |
 |---|---|---|
-| apt and pip installs, then every cell's GDS and LEF into `build/` (`make`) | 3 min + 3 min | 170 s |
-| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders and the sizing grid's settled-release decks | 5 min | 258 s (691 tests) |
-| rca8_all place and route, with the placed check and the block's report (`make block`) | 4 min | 36 s |
-| signoff run vosum.toml, five planted faults included | 20 min | about 523 s |
+| apt and pip installs, then every cell's GDS and LEF, the extraction of BIAS and the adders, the Verilog models and the datasheets into `build/` (`make`) | 3 min + 3 min | 187 s |
+| characterisation of the six cells at both corners into `build/lib/` (in `make`; 6,476 transients) | 18 min | 741 s |
+| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders, the sizing grid's settled-release decks and the characteriser's own ngspice checks | 5 min | 300 s (1,064 tests) |
+| rca8_all place and route, with the placed check and the block's report (`make block`) | 4 min | 33 s |
+| signoff run vosum.toml, five planted faults included | 20 min | about 595 s |
 | pending print | 1 min | under 1 s |
 
-The block's line comes from a later run of `.ci/run` on bb704ef, the commit that put the block
-into `make test`, in a clean clone pinned to 2 cores in the same way; that run passed and ended
-with `SIGNOFF OPEN`, and its signoff `routed` check passed. Its other steps shared the machine
-with other characterisation and test runs and took 2342 s in all, so they are not timing
-figures and the table keeps those of the run on 8729dfc. Every step is inside its line. pytest took 581 s two runs before; the flip test now checks each
-cell's edge zone once against the template frame, where it stacked every ordered pair of cells
-(in a pytest run of `tests/test_flip.py` alone on the same machine, 167 s before and 1.2 s
-after), and the off-grid check reads the record that make's build saved with each cell instead
-of building every cell again. In the run before this one, on 2387eaa, the steps took 120 s,
-242 s and about 408 s; FA_CSRC_X1's wider layout added about 110 s to its build in `make` and
-to its extraction and benches in signoff. Each adder's build is spent mostly in the grid
-router's negotiation, about 30 s for FA_CSINK_X1 and FA_CPL_X1 and about 140 s for FA_CSRC_X1.
-pytest builds five perturbations of FA_CSINK_X1's plan, one worker per core that the process
-may use, at most five. Each planted layout fault rebuilds only its own cell.
+Every step is inside its line, pytest by under a second. The characterisation's line holds
+the whole library of twelve cells, whose projection from this run's cost per transient is about
+21 minutes; that projection is a row of `signoff/pending`. pytest spends about 110 s building
+five perturbations of FA_CSINK_X1's plan, one worker per core that the process may use, and
+each adder's build in `make` is spent mostly in the grid router's negotiation. Each planted
+layout fault rebuilds only its own cell.
