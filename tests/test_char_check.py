@@ -184,6 +184,18 @@ def test_state_rows_of_another_state_slower_at_the_middle_point(where):
     assert "ranks 2 of 4" in K.states_summary(TYP.name, rows, K.corner_points(results()))
 
 
+@pytest.mark.parametrize("share, miss", [(1.001, True), (0.999, False)])
+def test_a_chosen_state_under_the_slowest_is_a_miss_past_the_margin_only(share, miss):
+    from vosum.char.arcs import KEEP_MARGIN
+    job, found = states_job()
+    slower = next(c.state() for c in found if c.state() != CHOSEN)
+    searched = {c.state(): [4e-10 if c.state() == CHOSEN else 3e-10] * 4 for c in found}
+    middle = {slower: 1e-9, CHOSEN: 1e-9 * (1 - KEEP_MARGIN * share)}
+    rows = K.state_rows(results(), job, [{"delay": middle.get(c.state(), 1e-10)} for c in found], searched)
+    assert K.state_gap(rows)[1] == miss
+    assert bool(K.report_misses([], {TYP.name: rows}, {})) == miss
+
+
 def test_state_rows_fail_when_the_results_did_not_pick_their_slowest():
     job, found = states_job()
     searched = {c.state(): [3e-10] * 4 for c in found}

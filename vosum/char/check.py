@@ -13,7 +13,7 @@ from pathlib import Path
 
 from vosum.char import deck as D
 from vosum.char import run as R
-from vosum.char.arcs import CELLS, CharError, candidates
+from vosum.char.arcs import CELLS, KEEP_MARGIN, CharError, candidates
 
 ROOT = D.ROOT
 REPORTS = ROOT / "reports"
@@ -428,12 +428,15 @@ def section_findings(between, states, settles):
         chosen, slowest = next(r for r in rows if r["chosen"]), rows[0]
         text = (f"At {corner} the side state chosen for {SEARCHED[0]} to {SEARCHED[1]} {SEARCHED[2]} "
                 f"ranks {chosen['rank']} of {len(rows)} at the middle point")
+        gap, miss = state_gap(rows)
         if chosen["rank"] == 1:
             items.append(f"{text}.")
-        else:
-            gap = (slowest["delay"] - chosen["delay"]) / slowest["delay"]
+        elif miss:
             items.append(f"{text}, {gap * 100:.1f} % under the slowest state there. This is a miss of "
                          f"the results, whose delay table for that arc is too fast at that point.")
+        else:
+            items.append(f"{text}, {gap * 100:.1f} % under the slowest state there, within the "
+                         f"{KEEP_MARGIN * 100:.0f} % by which the search leaves a slower state unswept.")
     for (corner, pin), rows in settles.items():
         n = sum(over(r["settle"][0]) for r in rows)
         text = f"At {corner}, {n} of {len(rows)} states of {pin} miss {R.SWING_NS:g} ns at its max_capacitance"
@@ -444,13 +447,21 @@ def section_findings(between, states, settles):
     return out
 
 
+def state_gap(rows):
+    """How far the slowest swept state falls under the slowest state at the middle point, as a
+    share of the slowest; a miss only past the margin within which the search sweeps no state."""
+    chosen, slowest = next(r for r in rows if r["chosen"]), rows[0]
+    gap = (slowest["delay"] - chosen["delay"]) / slowest["delay"]
+    return gap, gap > KEEP_MARGIN
+
+
 def report_misses(between, states, settles):
     """Every reading that misses, in words, for the command's exit status."""
     out = [f"{r['corner']}: {r['arc']} {r['edge']} between grid points, {r['share'] * 100:+.2f} %"
            for r in between if r["miss"]]
     for corner, rows in states.items():
         chosen = next(r for r in rows if r["chosen"])
-        if chosen["rank"] != 1:
+        if state_gap(rows)[1]:
             out.append(f"{corner}: {SEARCHED[0]} to {SEARCHED[1]} {SEARCHED[2]}, chosen state ranks "
                        f"{chosen['rank']} at the middle point")
     for (corner, pin), rows in settles.items():
