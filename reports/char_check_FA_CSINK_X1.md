@@ -2,11 +2,11 @@
 
 ## 1. Run
 
-This report was written on 2026-12-20 18:07 UTC by vosum/char/check.py with the command `python
+This report was written on 2026-12-20 19:31 UTC by vosum/char/check.py with the command `python
 -m vosum.char.check FA_CSINK_X1`. The tree was at commit
-45b69def50f0007557f4c058b4e387948a87406a (`git describe --always --dirty` gives 45b69de). The
-process could use 2 cores (CPUs 6, 7), and ran as many ngspice processes at a time, each on one
-thread. It made 161 transients of its own, in decks kept under
+7a71d0531691ee8e592ae065679e856a7b08b699 (`git describe --always --dirty` gives 7a71d05). The
+process could use 4 cores (CPUs 4, 5, 6, 7), and ran as many ngspice processes at a time, each
+on one thread. It made 161 transients of its own, in decks kept under
 build/char/work/CORNER/FA_CSINK_X1/check_*/.
 
 The check reads the characteriser's results build/char/CORNER/FA_CSINK_X1.json. The table below
@@ -15,8 +15,8 @@ characteriser's whole run, every corner together.
 
 | corner | written | commit | cores | transients | seconds |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 2026-12-20 18:06 UTC | df069dd-dirty | 2 | 879 | 188.9 |
-| slow_1p08V_125C | 2026-12-20 18:06 UTC | df069dd-dirty | 2 | 830 | 188.9 |
+| typ_1p20V_25C | 2026-12-20 19:23 UTC | c3ddac1-dirty | 6 | 879 | 267.4 |
+| slow_1p08V_125C | 2026-12-20 19:23 UTC | c3ddac1-dirty | 6 | 830 | 267.4 |
 
 ## 2. Delay between grid points
 
