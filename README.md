@@ -180,6 +180,10 @@ the full-swing row reads S, which is its open row in `signoff/pending`. FA_CPL_X
 AN, CI and CIN drive pass diffusion, so their capacitance is the charge an ideal source gives,
 10 to 13 fF, and a real driver slows its arcs; the block's ripple bench measures that.
 
+`reports/char_check_NAME.md` holds second readings of each adder's results, made by
+`python -m vosum.char.check NAME` outside CI: the delay between grid points against ngspice
+(within 0.6 % for all three adders), every side state of A to S at the middle point against
+the one swept, and every side state's settling at the chosen max_capacitance and the next load.
 signoff's `liberty` and `arcs` checks pass for all six cells at both corners. Each model's
 `specify` delays are the typical Liberty's cell_rise and cell_fall at the middle point of the
 grid, each named in a comment beside it, and FA_CPL_X1's model drives X on its outputs when a
