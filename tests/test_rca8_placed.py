@@ -323,3 +323,80 @@ def test_missing_lef_fails(tmp_path, text):
     (lef / "TAP.lef").unlink()
     with pytest.raises(placed.PlacedError, match=re.escape(f"{lef / 'TAP.lef'}: LEF of TAP missing")):
         check(tmp_path, text, lef)
+
+
+# ---------------------------------------------------------------------------------------------
+# DEF reader, also the block report's
+# ---------------------------------------------------------------------------------------------
+def read(tmp_path, text):
+    path = tmp_path / "6_final.def"
+    path.write_text(text)
+    return placed.read_def(path)
+
+
+def test_rows_keep_their_site(design):
+    assert {row.site for row in design.rows} == {"vosum_site"}
+
+
+@pytest.mark.parametrize("units", (0, -1000))
+def test_units_not_positive_fail(tmp_path, text, units):
+    text = re.sub(r"^UNITS DISTANCE MICRONS \d+ ;", f"UNITS DISTANCE MICRONS {units} ;", text, flags=re.M)
+    with pytest.raises(placed.PlacedError, match=rf"6_final.def:\d+: UNITS DISTANCE MICRONS {units} is not"):
+        read(tmp_path, text)
+
+
+def test_one_unit_of_units_reads(tmp_path, text):
+    text = re.sub(r"^UNITS DISTANCE MICRONS \d+ ;", "UNITS DISTANCE MICRONS 1 ;", text, flags=re.M)
+    assert read(tmp_path, text).units == 1
+
+
+def die_line(text):
+    match = re.search(r"^DIEAREA \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \) ;$", text, re.M)
+    assert match, "the DEF holds no DIEAREA of two corners"
+    return match.group(0), [int(v) for v in match.groups()]
+
+
+@pytest.mark.parametrize("order", ("lower first", "upper first"))
+def test_die_corners_in_either_order(tmp_path, text, design, order):
+    line, (x0, y0, x1, y1) = die_line(text)
+    corners = f"( {x0} {y0} ) ( {x1} {y1} )" if order == "lower first" else f"( {x1} {y1} ) ( {x0} {y0} )"
+    assert read(tmp_path, replace(text, line, f"DIEAREA {corners} ;")).die == design.die
+
+
+@pytest.mark.parametrize("width, fails", ((0, True), (1, False)))
+def test_die_of_no_width_fails(tmp_path, text, width, fails):
+    line, (x0, y0, _, y1) = die_line(text)
+    text = replace(text, line, f"DIEAREA ( {x0} {y0} ) ( {x0 + width} {y1} ) ;")
+    if fails:
+        with pytest.raises(placed.PlacedError, match=r"6_final.def:\d+: the die area .* is empty"):
+            read(tmp_path, text)
+    else:
+        assert read(tmp_path, text).die == (x0, y0, x0 + width, y1)
+
+
+def test_die_of_four_corners_fails(tmp_path, text):
+    line, (x0, y0, x1, y1) = die_line(text)
+    text = replace(text, line, f"DIEAREA ( {x0} {y0} ) ( {x0} {y1} ) ( {x1} {y1} ) ( {x1} {y0} ) ;")
+    with pytest.raises(placed.PlacedError, match=r"6_final.def:\d+: cannot read the die area .* as two corners"):
+        read(tmp_path, text)
+
+
+def test_second_component_of_one_name_fails(tmp_path, text):
+    line = component(text, "FILLER_0_150").group(0)
+    text = replace(text, line, line.replace("FILLER_0_150", "FILLER_0_149"))
+    with pytest.raises(placed.PlacedError, match=r"6_final.def:\d+: a second component FILLER_0_149"):
+        read(tmp_path, text)
+
+
+@pytest.mark.parametrize("header", ("COMPONENTS", "NETS"))
+def test_section_without_count_fails(tmp_path, text, header):
+    text = re.sub(rf"^{header} \d+ ;", f"{header} ;", text, flags=re.M)
+    with pytest.raises(placed.PlacedError, match=rf"6_final.def:\d+: the header '{header}' is not {header} and a count"):
+        read(tmp_path, text)
+
+
+def test_unreadable_def_fails(tmp_path):
+    folder = tmp_path / "6_final.def"
+    folder.mkdir()
+    with pytest.raises(placed.PlacedError, match=re.escape(f"{folder}: unreadable")):
+        placed.read_def(folder)

@@ -4,6 +4,7 @@
 import importlib.util
 import re
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -12,10 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK = ROOT / "build" / "block"
 LEF = ROOT / "build" / "lef"
 
+# report.py reads the DEF through placed.py, its neighbour
+sys.path.insert(0, str(ROOT / "blocks" / "rca8"))
 _spec = importlib.util.spec_from_file_location("rca8_report", ROOT / "blocks" / "rca8" / "report.py")
 report = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(report)
 ReportError = report.ReportError
+PlacedError = report.PlacedError
 
 UM = 1000       # database units per um of the made-up DEFs
 
@@ -187,28 +191,41 @@ def test_def_without_units_or_nets_fails(tmp_path):
 
 def test_def_without_diearea_fails(tmp_path):
     text = re.sub(r"^DIEAREA.*\n", "", block_file(report.FINAL_DEF).read_text(), flags=re.M)
-    with pytest.raises(ReportError, match="6_final.def: no DIEAREA"):
+    with pytest.raises(PlacedError, match="6_final.def: no DIEAREA"):
         report.read_def(written(tmp_path, text, report.FINAL_DEF))
 
 
 def test_def_with_short_components_fails(tmp_path):
     text = block_file(report.FINAL_DEF).read_text()
     text = re.sub(r"^\s*- csink_bit0 .*\n", "", text, count=1, flags=re.M)
-    with pytest.raises(ReportError, match="COMPONENTS declares 223 instances and holds 222"):
+    with pytest.raises(PlacedError, match=r"t.def:\d+: COMPONENTS 223 holds 222 entries"):
         report.read_def(written(tmp_path, text))
 
 
 def test_missing_def_fails(tmp_path):
-    with pytest.raises(ReportError, match="absent.def: missing"):
+    with pytest.raises(PlacedError, match="absent.def: DEF missing"):
         report.read_def(tmp_path / "absent.def")
+
+
+def test_main_names_the_broken_def(block_copy):
+    path = block_copy / report.FINAL_DEF
+    path.write_text(re.sub(r"^DIEAREA.*\n", "", path.read_text(), flags=re.M))
+    with pytest.raises(SystemExit, match="report.py: .*6_final.def: no DIEAREA"):
+        report.main([str(block_copy), "--lef", str(LEF)])
+    assert not (block_copy / report.REPORT).exists()
+
+
+# the sections that the DEF reader needs and the floorplan does not read, left empty
+EMPTY_NETS = ("SPECIALNETS 0 ;", "END SPECIALNETS", "NETS 0 ;", "END NETS", "END DESIGN")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_core_is_the_box_of_the_rows_in_either_order(tmp_path, order):
     rows = ["ROW ROW_0 vosum_site 2400 5040 N DO 186 BY 1 STEP 480 0 ;",
             "ROW ROW_1 vosum_site 2400 10080 FS DO 186 BY 1 STEP 480 0 ;"][::order]
-    text = "\n".join(["VERSION 5.8 ;", "UNITS DISTANCE MICRONS 1000 ;", "DIEAREA ( 0 0 ) ( 94080 20160 ) ;",
-                      *rows, "COMPONENTS 1 ;", "    - t0 TAP + FIXED ( 2400 5040 ) N ;", "END COMPONENTS"])
+    text = "\n".join(["VERSION 5.8 ;", "DESIGN t ;", "UNITS DISTANCE MICRONS 1000 ;",
+                      "DIEAREA ( 0 0 ) ( 94080 20160 ) ;", *rows, "COMPONENTS 1 ;",
+                      "    - t0 TAP + FIXED ( 2400 5040 ) N ;", "END COMPONENTS", *EMPTY_NETS])
     figures = report.floorplan(report.read_def(written(tmp_path, text)), LEF)
     assert figures.core == pytest.approx((89.28, 10.08))
     assert figures.die == pytest.approx((94.08, 20.16))
@@ -216,11 +233,21 @@ def test_core_is_the_box_of_the_rows_in_either_order(tmp_path, order):
 
 
 def test_rows_with_a_gap_fail(tmp_path):
-    text = "\n".join(["UNITS DISTANCE MICRONS 1000 ;", "DIEAREA ( 0 0 ) ( 94080 30240 ) ;",
+    text = "\n".join(["DESIGN t ;", "UNITS DISTANCE MICRONS 1000 ;", "DIEAREA ( 0 0 ) ( 94080 30240 ) ;",
                       "ROW ROW_0 vosum_site 2400 5040 N DO 186 BY 1 STEP 480 0 ;",
                       "ROW ROW_1 vosum_site 2400 15120 N DO 186 BY 1 STEP 480 0 ;",
-                      "COMPONENTS 0 ;", "END COMPONENTS"])
+                      "COMPONENTS 0 ;", "END COMPONENTS", *EMPTY_NETS])
     with pytest.raises(ReportError, match="gaps"):
+        report.floorplan(report.read_def(written(tmp_path, text)), LEF)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_row_on_another_site_fails(tmp_path, order):
+    rows = ["ROW ROW_0 vosum_site 2400 5040 N DO 186 BY 1 STEP 480 0 ;",
+            "ROW ROW_1 CoreSite 2400 10080 FS DO 186 BY 1 STEP 480 0 ;"][::order]
+    text = "\n".join(["DESIGN t ;", "UNITS DISTANCE MICRONS 1000 ;", "DIEAREA ( 0 0 ) ( 94080 20160 ) ;",
+                      *rows, "COMPONENTS 0 ;", "END COMPONENTS", *EMPTY_NETS])
+    with pytest.raises(ReportError, match="t.def: row ROW_1 is on site CoreSite, not vosum_site"):
         report.floorplan(report.read_def(written(tmp_path, text)), LEF)
 
 

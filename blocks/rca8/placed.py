@@ -31,6 +31,7 @@ class PlacedError(Exception):
 @dataclass
 class Row:
     name: str
+    site: str
     x: int
     y: int
     orient: str
@@ -113,6 +114,8 @@ def _statements(path, words):
             members.append((member, member_line))
         if body[0] in sections:
             raise PlacedError(f"{path}:{line}: a second {body[0]} section")
+        if body[0] in NEEDED and len(body) != 2:
+            raise PlacedError(f"{path}:{line}: the header {' '.join(body)!r} is not {body[0]} and a count")
         if len(body) > 1 and body[1] != str(len(members)):
             raise PlacedError(f"{path}:{line}: {body[0]} {body[1]} holds {len(members)} entries")
         sections[body[0]] = (line, members)
@@ -134,7 +137,7 @@ def _row(path, body, line):
     if high != 1 or step <= 0 or sites <= 0:
         raise PlacedError(f"{path}:{line}: row {words[1]} is not one line of sites "
                           f"(DO {sites} BY {high} STEP {step})")
-    return Row(words[1], x, y, words[5], sites, step)
+    return Row(words[1], words[2], x, y, words[5], sites, step)
 
 
 def _component(path, body, line):
@@ -165,6 +168,7 @@ def _connections(path, body, line, nets):
     nets.setdefault(body[1], [])
 
 
+# DEF reader, also report.py's
 def read_def(path):
     """The parts of a placed DEF that the check reads; anything missing or unreadable fails."""
     path = Path(path)
@@ -174,6 +178,8 @@ def read_def(path):
         raise PlacedError(f"{path}: DEF missing")
     except UnicodeDecodeError:
         raise PlacedError(f"{path}: not a text file")
+    except OSError as error:
+        raise PlacedError(f"{path}: unreadable ({error})")
     top, sections = _statements(path, _words(text))
     name, units, die, rows = None, None, None, []
     for body, line in top:
@@ -183,12 +189,17 @@ def read_def(path):
             if body[:3] != ["UNITS", "DISTANCE", "MICRONS"] or len(body) != 4:
                 raise PlacedError(f"{path}:{line}: cannot read the units")
             units = _number(path, line, body[3], "the units")
+            if units <= 0:
+                raise PlacedError(f"{path}:{line}: UNITS DISTANCE MICRONS {units} is not a positive count")
         elif body[0] == "DIEAREA":
-            points = [_number(path, line, word, "the die area") for word in body[1:] if word not in "()"]
-            if len(points) < 4 or len(points) % 2:
-                raise PlacedError(f"{path}:{line}: cannot read the die area")
-            xs, ys = points[0::2], points[1::2]
+            # a die of more corners would be a polygon, which neither the check nor the report reads
+            if len(body) != 9 or body[1::4] != ["(", "("] or body[4::4] != [")", ")"]:
+                raise PlacedError(f"{path}:{line}: cannot read the die area {' '.join(body[1:])!r} "
+                                  "as two corners")
+            xs, ys = ([_number(path, line, body[k], "the die area") for k in pair] for pair in ((2, 6), (3, 7)))
             die = (min(xs), min(ys), max(xs), max(ys))
+            if die[2] == die[0] or die[3] == die[1]:
+                raise PlacedError(f"{path}:{line}: the die area {' '.join(body[1:])} is empty")
         elif body[0] == "ROW":
             rows.append(_row(path, body, line))
     for what, value in (("DESIGN", name), ("UNITS", units), ("DIEAREA", die), ("ROW", rows)):
@@ -197,7 +208,13 @@ def read_def(path):
     for section in NEEDED:
         if section not in sections:
             raise PlacedError(f"{path}: no {section} section")
-    components = [_component(path, body, line) for body, line in sections["COMPONENTS"][1]]
+    components, names = [], set()
+    for body, line in sections["COMPONENTS"][1]:
+        one = _component(path, body, line)
+        if one.name in names:
+            raise PlacedError(f"{path}:{line}: a second component {one.name}")
+        components.append(one)
+        names.add(one.name)
     nets = {}
     for section in ("SPECIALNETS", "NETS"):
         for body, line in sections[section][1]:

@@ -8,12 +8,14 @@ import subprocess
 import sys
 import textwrap
 from collections import Counter
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from datetime import datetime
 from pathlib import Path
 
 from vosum.cores import usable_cores
 from vosum.rules import RuleError, lyp_path, pdk_root
+
+from placed import PlacedError, read_def
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -70,26 +72,6 @@ def number(text, path, what):
 # ---------------------------------------------------------------------------------------------
 # DEF
 # ---------------------------------------------------------------------------------------------
-@dataclass
-class Row:
-    name: str
-    x: int
-    y: int
-    count_x: int
-    count_y: int
-    step_x: int
-    step_y: int
-
-
-@dataclass
-class Definition:
-    path: Path
-    units: int                          # database units per um
-    die: tuple                          # x0, y0, x1, y1 in database units
-    rows: list = field(default_factory=list)
-    components: dict = field(default_factory=dict)      # instance -> cell
-
-
 def section(text, name, path):
     """Body of a DEF section NAME ... END NAME; a missing one fails."""
     match = re.search(rf"^\s*{name}\s+(\d+)\s*;(.*?)^\s*END\s+{name}\b", text, re.S | re.M)
@@ -103,35 +85,6 @@ def def_units(text, path):
     if not match or int(match.group(1)) <= 0:
         raise ReportError(f"{path}: no UNITS DISTANCE MICRONS line")
     return int(match.group(1))
-
-
-def read_def(path):
-    """Units, die, rows and components of a DEF."""
-    path = Path(path)
-    text = read(path)
-    units = def_units(text, path)
-    die = re.search(r"^\s*DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;", text, re.M)
-    if not die:
-        raise ReportError(f"{path}: no DIEAREA line of two corners")
-    x0, y0, x1, y1 = (int(v) for v in die.groups())
-    if x1 <= x0 or y1 <= y0:
-        raise ReportError(f"{path}: DIEAREA {die.group(0).strip()} is empty")
-    out = Definition(path, units, (x0, y0, x1, y1))
-    row_pattern = re.compile(r"^\s*ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+\S+\s+DO\s+(\d+)\s+BY\s+(\d+)"
-                             r"(?:\s+STEP\s+(\d+)\s+(\d+))?\s*;", re.M)
-    for match in row_pattern.finditer(text):
-        name, site, x, y, nx, ny, sx, sy = match.groups()
-        if site != SITE:
-            raise ReportError(f"{path}: row {name} is on site {site}, not {SITE}")
-        out.rows.append(Row(name, int(x), int(y), int(nx), int(ny), int(sx or 0), int(sy or 0)))
-    if not out.rows:
-        raise ReportError(f"{path}: no ROW lines")
-    declared, body = section(text, "COMPONENTS", path)
-    for match in re.finditer(r"^\s*-\s+(\S+)\s+(\S+)", body, re.M):
-        out.components[match.group(1)] = match.group(2)
-    if len(out.components) != declared:
-        raise ReportError(f"{path}: COMPONENTS declares {declared} instances and holds {len(out.components)}")
-    return out
 
 
 def def_tokens(text):
@@ -390,24 +343,28 @@ def floorplan(definition, lef_folder):
     """Die, core, rows and instances of a DEF, with each cell's area from its LEF."""
     units = definition.units
     x0, y0, x1, y1 = definition.die
+    for row in definition.rows:
+        if row.site != SITE:
+            raise ReportError(f"{definition.path}: row {row.name} is on site {row.site}, not {SITE}")
     site_w, site_h = lef_size(Path(lef_folder) / f"{SITE}.lef", "SITE", SITE)
     spans = []
     for row in definition.rows:
-        width = (row.count_x - 1) * row.step_x / units + site_w
-        height = (row.count_y - 1) * row.step_y / units + site_h
+        # the reader takes only rows of one line of sites, so a row is one site high
+        width = (row.sites - 1) * row.step / units + site_w
+        height = site_h
         spans.append((row.x / units, row.y / units, row.x / units + width, row.y / units + height))
     core = (min(s[0] for s in spans), min(s[1] for s in spans), max(s[2] for s in spans), max(s[3] for s in spans))
     rows_area = sum((s[2] - s[0]) * (s[3] - s[1]) for s in spans)
     core_w, core_h = core[2] - core[0], core[3] - core[1]
     if abs(rows_area - core_w * core_h) > 1e-6 * core_w * core_h:
         raise ReportError(f"{definition.path}: the rows leave gaps in the core; its area is not one box")
-    instances = Counter(definition.components.values())
+    instances = Counter(one.cell for one in definition.components)
     area = {}
     for cell in instances:
         w, h = lef_size(Path(lef_folder) / "cells" / f"{cell}.lef", "MACRO", cell)
         area[cell] = w * h
     return Figures(((x1 - x0) / units, (y1 - y0) / units), (core_w, core_h), len(definition.rows),
-                   sorted({row.count_x * row.count_y for row in definition.rows}), instances, area)
+                   sorted({row.sites for row in definition.rows}), instances, area)
 
 
 def draw(gds, png):
@@ -550,7 +507,7 @@ def report(folder, lef_folder, tech_lef=None):
     draw(gds, picture)
     run = {"date": datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"), "folder": folder,
            "commit": git("rev-parse", "HEAD"), "describe": git("describe", "--always", "--dirty"),
-           "cores": usable_cores(), "cells": definition.components}
+           "cores": usable_cores(), "cells": {one.name: one.cell for one in definition.components}}
     return render(run, figures, route, measured, cuts, violations, seconds, picture)
 
 
@@ -561,7 +518,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         text = report(args.folder, args.lef)
-    except (ReportError, RuleError) as error:
+    except (ReportError, PlacedError, RuleError) as error:
         sys.exit(f"report.py: {error}")
     path = Path(args.folder) / REPORT
     write(path, text)
