@@ -209,7 +209,9 @@ the signoff time is the `make test` step less the block, pytest and the pending 
 | signoff run vosum.toml, five planted faults included | 20 min | about 595 s |
 | pending print | 1 min | under 1 s |
 
-Every step is inside its line, pytest by under a second. The characterisation's line holds
+Every step is inside its line, pytest by under a second; in the two clean-clone runs after it,
+on 6e9dd95 and 74ec4ef, each of which shared the machine with the other, pytest took 352 s,
+over its line, which is a row of `signoff/pending`. The characterisation's line holds
 the whole library of twelve cells, whose projection from this run's cost per transient is about
 21 minutes; that projection is a row of `signoff/pending`. pytest spends about 110 s building
 five perturbations of FA_CSINK_X1's plan, one worker per core that the process may use, and
