@@ -101,7 +101,9 @@ def run_job(job):
     if code != 0:
         raise CharError(f"{log}: ngspice exited with {code}")
     failed = [line for line in text.splitlines() if re.search(r"^\s*Error\b", line)]
-    if job.points and failed and all(SHORT.search(line) for line in failed):
+    # an aborted transient leaves only out-of-interval measures behind it, as a short window does
+    aborted = re.search(r"doAnalyses|simulation\(s\) aborted", text)
+    if job.points and failed and not aborted and all(SHORT.search(line) for line in failed):
         return job, None
     return job, read_log(log, text)
 
@@ -122,6 +124,7 @@ def run_all(jobs, cores=None, progress=None, again_runs=None):
                         raise CharError(f"{WORK / job.corner / job.cell / job.name / 'run.log'}: an output "
                                         f"has not finished its edge in a window {job.widen} times the first")
                     again.append(job.wider())
+                    progress[0] += len(job.points)
                     progress[1] += len(job.points)
                     if again_runs is not None:
                         again_runs[job.cell, job.corner] = again_runs.get((job.cell, job.corner), 0) + len(job.points)
