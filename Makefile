@@ -5,11 +5,14 @@ ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it names the folder that holds the ihp-sg13g2 kit)
 endif
 export PDK_ROOT
+ifndef FLOW_HOME
+$(error FLOW_HOME is not set: it names the OpenROAD flow whose ihp-sg13g2 platform holds the extraction rules)
+endif
 export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report signoff pending clean $(CELLS)
+.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report signoff signoff-block ripple ripple-report pending clean $(CELLS)
 
 # the Liberty, Verilog and datasheet writers never draw a cell, so they are not a cell build's source
 PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py vosum/views/datasheet.py,$(wildcard vosum/*.py vosum/views/*.py))
@@ -98,7 +101,8 @@ FLOW := blocks/rca8/flow
 BLOCK_LEFS := $(CELLS:%=$(CURDIR)/build/lef/cells/%.lef)
 BLOCK_ENV := BLOCK=$(CURDIR)/$(BLOCK) FLOW=$(CURDIR)/$(FLOW) \
 	TECH_LEF=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
-	SITE_LEF=$(CURDIR)/build/lef/vosum_site.lef CELL_LEFS="$(BLOCK_LEFS)"
+	SITE_LEF=$(CURDIR)/build/lef/vosum_site.lef CELL_LEFS="$(BLOCK_LEFS)" \
+	RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
 # step name, command: the command's output goes to the step's log, its seconds to STEP.seconds
 timed = @start=$$(date +%s.%N); $(2) > $(BLOCK)/$(1).log 2>&1 || { tail -20 $(BLOCK)/$(1).log; \
 	echo "$(1) failed: see $(BLOCK)/$(1).log"; exit 1; }; \
@@ -130,11 +134,26 @@ pytest: gds block
 signoff: gds block
 	signoff run signoff/vosum.toml
 
+# the routed block's own sign-off: drc, lvs, extraction and the ripple bench at every corner
+signoff-block: block
+	signoff run signoff/rca8.toml
+
+# the bench's delays beside OpenSTA's on the committed Liberty, with the routed nets' capacitance
+# from the netlist that signoff extracts and the bench simulates
+ripple: block
+	signoff extract signoff/rca8.toml rca8_all
+	$(PY) blocks/rca8/spef.py build/extracted/rca8_all.spice --out $(BLOCK)/rca8_all.spef
+	$(PY) blocks/rca8/ripple.py --block $(BLOCK) --spef $(BLOCK)/rca8_all.spef --rcx $(BLOCK)/6_final.spef
+
+# the comparison's report names its run, so only this target copies it into reports/
+ripple-report: ripple
+	cp $(BLOCK)/rca8_ripple.md reports/rca8_ripple.md
+
 pending:
 	@echo "== signoff/pending: open items"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: block pytest signoff pending
+test: block pytest signoff signoff-block ripple pending
 
 clean:
 	rm -rf build

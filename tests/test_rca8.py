@@ -56,6 +56,8 @@ def read_block_cdl(path):
         words = line.split()
         if words[0] == ".SUBCKT":
             ports = words[2:]
+        elif words[0] == ".include":
+            assert (path.parent / words[1]).is_file(), f"{path}: {words[1]} does not resolve"
         elif words[0].startswith("X"):
             assert words[0][1:] not in instances, f"{path}: {words[0]} twice"
             instances[words[0][1:]] = (words[-1], words[1:-1])
@@ -130,7 +132,7 @@ def written(request, tmp_path_factory):
     out = tmp_path_factory.mktemp(f"rca8_{request.param}")
     block = rca8.place(rca8.build(bits=request.param), LEF)
     rca8.write(out / "rca8_all.v", rca8.verilog(block))
-    rca8.write(out / "rca8_all.cdl", rca8.cdl(block))
+    rca8.write(out / "rca8_all.cdl", rca8.cdl(block, out))
     return out / "rca8_all.v", out / "rca8_all.cdl", request.param
 
 

@@ -9,3 +9,8 @@ source $::env(FLOW)/connect.tcl
 check_placement -verbose
 write_db $::env(BLOCK)/6_final.odb
 write_def $::env(BLOCK)/6_final.def
+
+# Parasitics of the routed nets, for OpenSTA
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(RCX_RULES)
+write_spef $::env(BLOCK)/6_final.spef
