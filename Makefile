@@ -108,6 +108,9 @@ timed = @start=$$(date +%s.%N); $(2) > $(BLOCK)/$(1).log 2>&1 || { tail -20 $(BL
 	echo "$(1) failed: see $(BLOCK)/$(1).log"; exit 1; }; \
 	echo "$$start $$(date +%s.%N)" | awk '{ printf "%.1f\n", $$2 - $$1 }' > $(BLOCK)/$(1).seconds; \
 	echo "$(1): $$(cat $(BLOCK)/$(1).seconds) s"
+# step name, command: the command's output stays on the console and its wall time follows it
+clocked = @start=$$(date +%s.%N); $(2) || exit 1; \
+	echo "$$start $$(date +%s.%N)" | awk '{ printf "$(1): %.1f s\n", $$2 - $$1 }'
 OPENROAD = $(BLOCK_ENV) openroad -no_init -threads $$(nproc) -exit $(FLOW)
 
 block: gds
@@ -136,14 +139,15 @@ signoff: gds block
 
 # the routed block's own sign-off: drc, lvs, extraction and the ripple bench at every corner
 signoff-block: block
-	signoff run signoff/rca8.toml
+	$(call clocked,signoff run rca8.toml,signoff run signoff/rca8.toml)
 
 # the bench's delays beside OpenSTA's on the committed Liberty, with the routed nets' capacitance
 # from the netlist that signoff extracts and the bench simulates
 ripple: block
-	signoff extract signoff/rca8.toml rca8_all
-	$(PY) blocks/rca8/spef.py build/extracted/rca8_all.spice --out $(BLOCK)/rca8_all.spef
-	$(PY) blocks/rca8/ripple.py --block $(BLOCK) --spef $(BLOCK)/rca8_all.spef --rcx $(BLOCK)/6_final.spef
+	$(call clocked,ripple extraction,signoff extract signoff/rca8.toml rca8_all)
+	$(call clocked,ripple SPEF,$(PY) blocks/rca8/spef.py build/extracted/rca8_all.spice --out $(BLOCK)/rca8_all.spef)
+	$(call clocked,ripple OpenSTA and report,$(PY) blocks/rca8/ripple.py --block $(BLOCK) \
+		--spef $(BLOCK)/rca8_all.spef --rcx $(BLOCK)/6_final.spef)
 
 # the comparison's report names its run, so only this target copies it into reports/
 ripple-report: ripple

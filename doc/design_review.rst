@@ -66,7 +66,9 @@ The findings follow, in the order of the shared review and then the project's ow
      - high
      - ``rca8.py`` writes the block's CDL beside its Verilog.
      - ``tests/test_rca8.py`` reads both files back and compares their instances and nets.
-       The extraction against the CDL is open until the block's own configuration exists.
+       ``signoff run signoff/rca8.toml`` (in ``make test``) matches the routed block against
+       this CDL in its ``lvs`` check and extracts it in ``pex``; the ripple bench runs on that
+       extraction.
    * - O4 = L5 = B2
      - CI skipped most of its work, and the whole of it would run over the time limit.
      - medium
@@ -150,7 +152,10 @@ The findings follow, in the order of the shared review and then the project's ow
        over ngspice although the model is right.
      - medium
      - The ripple bench runs both propagate states; STA is compared per edge with the slower.
-     - open: the block is not built.
+     - ``benches/rca8_ripple.sp`` (A = 1, B = 0, then A = 0, B = 1, in one transient) in
+       ``signoff run signoff/rca8.toml``; ``blocks/rca8/ripple.py`` (``make ripple``) sets
+       OpenSTA beside the slower state; ``tests/test_rca8_ripple.py`` picks the slower state
+       with unequal delays in both orders.
    * - R2-3
      - CI rebuilds the library several times and would rerun the room search.
      - medium
@@ -184,7 +189,10 @@ The findings follow, in the order of the shared review and then the project's ow
      - high
      - The pass network passes the inner BN and a private carry onto SI; S is an inverter.
      - The CDL (``cells/FA_CSINK_X1/FA_CSINK_X1.cdl``). The STA case with INV_X1 driving the
-       inputs is open (pending row ``plan:review:case2_sta_driven``).
+       inputs is open (pending row ``plan:review:case2_sta_driven``). The ripple comparison
+       (``make ripple``) drives each carry-in from the stage before it: FA_CSINK_X1 and
+       FA_CSRC_X1 stay within 10 % of OpenSTA, and FA_CPL_X1, which takes CI and CIN on the
+       sources of pass transistors, misses (pending rows ``sta:cpl:*``).
    * - C3
      - Eight vectors in count order leave 49 of the 56 changes of S untested.
      - medium
@@ -196,7 +204,8 @@ The findings follow, in the order of the shared review and then the project's ow
      - medium
      - S is an inverter output, and SI's step has rows of its own.
      - Own rows ``csink_step_duration`` and ``csink_step_height``. The STA check through a
-       high-threshold receiver is open (pending row ``plan:review:case4_sta_restore``).
+       high-threshold receiver is open: the ripple comparison reads each S at 50 % of VDD
+       only (pending row ``plan:review:case4_sta_restore``).
    * - C5
      - A Liberty fingerprint that ignores the BIAS fixture stays fresh when BIAS changes.
      - medium

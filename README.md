@@ -12,7 +12,9 @@ findings, their fixes and the tests that cover them are kept in `doc/design_revi
 ## 1. Set-up and test
 
 The library is built and tested with two commands on a machine of the `chip` kind, which carries
-the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout and OpenROAD.
+the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Magic, Netgen, KLayout, OpenROAD and OpenSTA, and
+the OpenROAD flow under `$FLOW_HOME`, whose ihp-sg13g2 platform holds the extraction rules that
+the block's flow reads.
 
     make
     make test
@@ -26,9 +28,11 @@ into their committed places (`cells/NAME/NAME.lef`, `cells/NAME/NAME.v`, `cells/
 change that moves a view commits the copy with it, and signoff's `rebuilt` check fails a
 committed view that differs from its `build/` copy.
 `make test` places and routes the block rca8_all (`make block`, section 5), runs pytest, then
-`signoff run signoff/vosum.toml`, and then prints the rows of `signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
+`signoff run signoff/vosum.toml` and `signoff run signoff/rca8.toml`, then sets the block's
+ripple beside OpenSTA (`make ripple`, section 5), and then prints the rows of `signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
 if `make` changed a tracked file, and runs `make test`. `PDK_ROOT` must name the folder that
-holds the kit; `make` stops with a message when it is not set.
+holds the kit and `FLOW_HOME` the OpenROAD flow; `make` stops with a message when either is not
+set.
 
 Each cell also has a make target of its own, such as `make FA_CSINK_X1`, which rebuilds that
 cell only when its generator, its CDL or the package has changed. pytest reads the cells that
@@ -123,6 +127,44 @@ signoff's `routed` check runs the kit's DRC and LVS on the merged GDS and compar
 it with the cell as now drawn; `blocks/rca8/placed.py` checks that every BIAS stands in one column
 and that every row is covered from end to end. The block's size, utilisation, wiring, routing
 violations and step times stand in `reports/rca8_block.md`, with the run that made them.
+
+`signoff/rca8.toml` signs the routed block off as an analog block of its own: the kit's DRC,
+LVS of the merged GDS against the CDL that `rca8.py` writes (which includes each cell's CDL),
+extraction, and the ripple bench `benches/rca8_ripple.sp` at three corners. signoff takes an
+analog configuration only with a typical corner and two extremes, so the bench also runs at
+fast_1p32V_m40C (ff, 1.32 V, -40 C), where the library has no Liberty yet. The bench, written by
+`benches/rca8_ripple.py`, holds each chain first in A = 1, B = 0 on every bit and then in
+A = 0, B = 1, the two states in which the carry ripples, and steps the carry-in up and down in
+each, as a straight ramp of 96.6 ps from 20 to 80 %, the input transition that the Liberty
+assumes. Every sum bit and the last carry-out carry 20 fF, as in the library's swing bench. It
+prints the delay from the carry-in's 50 % crossing to each sum bit's and to the carry-out's, and
+its spec rows require every output to end each window within 10 % of the rail that the sum gives.
+
+`make ripple` sets OpenSTA beside that bench, on the committed Liberty of each corner and a SPEF
+that `blocks/rca8/spef.py` writes from the same extracted netlist: each routed net's capacitance
+less the wiring of its pins inside the cells, which the Liberty already holds. OpenSTA is
+compared with the slower propagate state, per chain and carry-in edge, and its carry path must
+be within 10 % of the bench's; a miss is a row of `signoff/pending` (keys `sta:CHAIN:ciEDGE:CORNER`),
+and `make ripple` fails when a miss has no row or a row has no miss. OpenROAD's own extraction,
+with the rules of the flow's ihp-sg13g2 platform, gives 0.55 to 0.9 times the routed capacitance
+on the carry nets; OpenSTA on it is printed in a second column. The per-bit tables, the
+comparison and a hand estimate of one stage stand in `reports/rca8_ripple.md` with the run that
+made them; `make ripple-report` copies the report there, and a plot of delay against bit stays
+in `build/block/rca8_ripple.png`. The next table gives the carry path of each chain, from the
+carry-in to the last carry-out, in the slower state, beside OpenSTA.
+
+| chain | carry-in | typ, ngspice | typ, OpenSTA | slow, ngspice | slow, OpenSTA |
+|---|---|---|---|---|---|
+| FA_CSINK_X1 | rise | 2840 ps | 2598 ps (-8.5 %) | 4755 ps | 4354 ps (-8.4 %) |
+| FA_CSINK_X1 | fall | 2974 ps | 2757 ps (-7.3 %) | 4974 ps | 4616 ps (-7.2 %) |
+| FA_CSRC_X1 | rise | 3521 ps | 3372 ps (-4.2 %) | 5874 ps | 5597 ps (-4.7 %) |
+| FA_CSRC_X1 | fall | 3591 ps | 3436 ps (-4.3 %) | 6057 ps | 5788 ps (-4.4 %) |
+| FA_CPL_X1 | rise | 3304 ps | 2272 ps (-31.2 %) | 5629 ps | 3679 ps (-34.6 %) |
+| FA_CPL_X1 | fall | 3283 ps | 2955 ps (-10.0 %) | 5614 ps | 5076 ps (-9.6 %) |
+
+OpenSTA is optimistic on every chain. The two BBL-PT chains are within the bound at both
+corners. The CPL chain misses three of its four: its first bit, driven by the bench's ramp,
+agrees within 1 %, and the gap grows with each stage that drives the next stage's pass network.
 
 ## 6. Liberty and Verilog
 
