@@ -16,8 +16,10 @@ import rca8
 ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "build" / "extracted"
 GROUND = ("0", "gnd")
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumk])?[a-zA-Z]*$")
+# ngspice's scale factors; letters after one are units, and ignored as ngspice ignores them
+SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "mil": 25.4e-6, "m": 1e-3,
+          "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[afpnumkgt])?[a-zA-Z]*$")
 # a pin's inner wiring may exceed its net's part of the block by this much (F), from the two
 # extractions' different split of coupling at the cell's edge; more fails
 SPLIT_TOLERANCE = 0.5e-15
