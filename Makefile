@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report signoff signoff-block ripple ripple-report pending clean $(CELLS)
+.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report block-extract signoff signoff-block ripple ripple-report pending clean $(CELLS)
 
 # the Liberty, Verilog and datasheet writers never draw a cell, so they are not a cell build's source
 PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py vosum/views/datasheet.py,$(wildcard vosum/*.py vosum/views/*.py))
@@ -131,7 +131,11 @@ block: gds
 block-report: block
 	cp $(BLOCK)/rca8_block.md reports/rca8_block.md
 
-pytest: gds block
+# the routed block's extraction, which pytest's second readings and the ripple comparison read
+block-extract: block
+	$(call clocked,block extraction,signoff extract signoff/rca8.toml rca8_all)
+
+pytest: gds block block-extract
 	$(PY) -m pytest -q tests
 
 signoff: gds block
@@ -143,8 +147,7 @@ signoff-block: block
 
 # the bench's delays beside OpenSTA's on the committed Liberty, with the routed nets' capacitance
 # from the netlist that signoff extracts and the bench simulates
-ripple: block
-	$(call clocked,ripple extraction,signoff extract signoff/rca8.toml rca8_all)
+ripple: block block-extract
 	$(call clocked,ripple SPEF,$(PY) blocks/rca8/spef.py build/extracted/rca8_all.spice --out $(BLOCK)/rca8_all.spef)
 	$(call clocked,ripple OpenSTA and report,$(PY) blocks/rca8/ripple.py --block $(BLOCK) \
 		--spef $(BLOCK)/rca8_all.spef --rcx $(BLOCK)/6_final.spef)

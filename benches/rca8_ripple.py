@@ -49,6 +49,9 @@ def chains(ports):
     """The adder chains among a block's ports, by name: X_a[i], X_b[i], X_ci, X_s[i], X_co and, on
     a dual-rail chain, their complements; anything else but the supplies fails."""
     found = {}
+    if len(set(ports)) != len(ports):
+        twice = sorted({p for p in ports if list(ports).count(p) > 1})
+        raise BenchError(f"port {twice[0]!r} listed twice")
     for port in ports:
         if port in rca8.SUPPLIES:
             continue
@@ -203,6 +206,11 @@ def deck(top, ports, file="rca8_ripple.sp"):
                 lines.append(f"meas tran end_{name} find v({chain.name}_{out}) at={end:.4f}n")
                 lines.append(f"let {chain.name}_wrong = {chain.name}_wrong + "
                              f"(abs(end_{name} - {level} * vddv) gt {LEVEL_SHARE:g} * vddv)")
+                if chain.dual:
+                    other = "con" if out == "co" else f"sn{out[1:]}"
+                    lines.append(f"meas tran end_{name}n find v({chain.name}_{other}) at={end:.4f}n")
+                    lines.append(f"let {chain.name}_wrong = {chain.name}_wrong + "
+                                 f"(abs(end_{name}n - {1 - level} * vddv) gt {LEVEL_SHARE:g} * vddv)")
         for k in range(0, len(names), 6):
             lines.append(f"print {' '.join(names[k:k + 6])}")
         lines.append(f"print {chain.name}_wrong")

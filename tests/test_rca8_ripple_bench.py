@@ -66,6 +66,17 @@ def test_unknown_port_fails(port):
         bench.chains(ports() + [port])
 
 
+def test_a_port_listed_twice_fails():
+    with pytest.raises(bench.BenchError, match=r"port 'csink_a\[0\]' listed twice"):
+        bench.chains(ports() + ["csink_a[0]"])
+
+
+def test_dual_rail_complements_are_judged_at_each_window_end():
+    deck = DECK.read_text()
+    for node in [f"cpl_sn{i}" for i in range(8)] + ["cpl_con"]:
+        assert len(re.findall(rf"^meas tran end_\w+ find v\({node}\) at=", deck, re.M)) == 4, node
+
+
 def test_supplies_alone_fail():
     with pytest.raises(bench.BenchError, match="no chain among the ports"):
         bench.chains(list(rca8.SUPPLIES))

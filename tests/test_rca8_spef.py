@@ -155,6 +155,11 @@ def test_pin_missing_from_a_cell_fails():
         spef.routed_caps(two_buffers(), {"x_a": 5 * FF, "n1": 10 * FF, "x_s": 6 * FF}, cell_caps)
 
 
+def test_cell_without_a_netlist_fails():
+    with pytest.raises(spef.SpefError, match="BUF: no extracted netlist read"):
+        spef.routed_caps(two_buffers(), {"x_a": 5 * FF, "n1": 10 * FF, "x_s": 6 * FF}, {})
+
+
 # -- second reading on the real build --------------------------------------------------------
 # csink_carry4 joins csink_bit3's CO to csink_bit4's CI; cpl_carryn4 joins the complements.
 NETS = {"csink_carry4": ("FA_CSINK_X1", ("CO", "CI")), "cpl_carryn4": ("FA_CPL_X1", ("CON", "CIN"))}

@@ -100,6 +100,8 @@ def routed_caps(block, block_caps, cell_caps):
             raise SpefError(f"net {net} has no capacitance in the block's extraction")
         inner = 0.0
         for _, pin, cell in entry["pins"]:
+            if cell not in cell_caps:
+                raise SpefError(f"{cell}: no extracted netlist read")
             if pin not in cell_caps[cell]:
                 raise SpefError(f"{cell}: pin {pin} has no capacitance in the cell's extraction")
             inner += cell_caps[cell][pin]
