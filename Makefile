@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report signoff signoff-block ripple ripple-report pending clean $(CELLS)
+.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report rca8-kit signoff signoff-block ripple ripple-report pending clean $(CELLS)
 
 # the Liberty, Verilog and datasheet writers never draw a cell, so they are not a cell build's source
 PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py vosum/views/datasheet.py,$(wildcard vosum/*.py vosum/views/*.py))
@@ -103,11 +103,13 @@ BLOCK_ENV := BLOCK=$(CURDIR)/$(BLOCK) FLOW=$(CURDIR)/$(FLOW) \
 	TECH_LEF=$(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef \
 	SITE_LEF=$(CURDIR)/build/lef/vosum_site.lef CELL_LEFS="$(BLOCK_LEFS)" \
 	RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules
-# step name, command: the command's output goes to the step's log, its seconds to STEP.seconds
-timed = @start=$$(date +%s.%N); $(2) > $(BLOCK)/$(1).log 2>&1 || { tail -20 $(BLOCK)/$(1).log; \
-	echo "$(1) failed: see $(BLOCK)/$(1).log"; exit 1; }; \
-	echo "$$start $$(date +%s.%N)" | awk '{ printf "%.1f\n", $$2 - $$1 }' > $(BLOCK)/$(1).seconds; \
-	echo "$(1): $$(cat $(BLOCK)/$(1).seconds) s"
+# folder, step name, command: the command's output goes to the step's log in the folder, its
+# seconds to STEP.seconds
+timed_in = @start=$$(date +%s.%N); $(3) > $(1)/$(2).log 2>&1 || { tail -20 $(1)/$(2).log; \
+	echo "$(2) failed: see $(1)/$(2).log"; exit 1; }; \
+	echo "$$start $$(date +%s.%N)" | awk '{ printf "%.1f\n", $$2 - $$1 }' > $(1)/$(2).seconds; \
+	echo "$(2): $$(cat $(1)/$(2).seconds) s"
+timed = $(call timed_in,$(BLOCK),$(1),$(2))
 OPENROAD = $(BLOCK_ENV) openroad -no_init -threads $$(nproc) -exit $(FLOW)
 
 block: gds
@@ -127,6 +129,31 @@ block: gds
 # reports/, never views
 block-report: block
 	cp $(BLOCK)/rca8_block.md reports/rca8_block.md
+
+# rca8_kit, the same 8-bit ripple chain of the kit's standard cells, for comparison only:
+# outside CI. Yosys maps it, OpenROAD places and routes it on the kit's CoreSite as the kit's
+# platform does, KLayout merges it with the kit's GDS, and signoff extracts it; all into build/kit/.
+KIT := build/kit
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+KIT_ENV := BLOCK=$(CURDIR)/$(KIT) FLOW=$(CURDIR)/blocks/rca8_kit/flow \
+	PLATFORM=$(FLOW_HOME)/platforms/ihp-sg13g2 TECH_LEF=$(KIT_CELLS)/lef/sg13g2_tech.lef \
+	CELL_LEF=$(KIT_CELLS)/lef/sg13g2_stdcell.lef CELL_CDL=$(KIT_CELLS)/cdl/sg13g2_stdcell.cdl
+KIT_OPENROAD = $(KIT_ENV) openroad -no_init -threads 2 -exit blocks/rca8_kit/flow
+
+rca8-kit: venv
+	rm -rf $(KIT)
+	mkdir -p $(KIT)
+	$(call timed_in,$(KIT),0_synth,KIT_BUILD=$(CURDIR)/$(KIT) KIT_SOURCE=$(CURDIR)/blocks/rca8_kit \
+		yosys -c blocks/rca8_kit/synth.tcl)
+	$(call timed_in,$(KIT),1_floorplan,$(KIT_OPENROAD)/1_floorplan.tcl)
+	$(call timed_in,$(KIT),2_pdn,$(KIT_OPENROAD)/2_pdn.tcl)
+	$(call timed_in,$(KIT),3_place,$(KIT_OPENROAD)/3_place.tcl)
+	$(call timed_in,$(KIT),4_route,$(KIT_OPENROAD)/4_route.tcl)
+	$(call timed_in,$(KIT),5_finish,$(KIT_OPENROAD)/5_finish.tcl)
+	$(call timed_in,$(KIT),6_merge,$(PY) blocks/rca8/merge.py $(KIT)/6_final.def $(KIT)/rca8_kit.gds \
+		--top rca8_kit --lef $(KIT_CELLS)/lef/sg13g2_tech.lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef \
+		--gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds)
+	$(call timed_in,$(KIT),7_extract,signoff extract signoff/rca8_kit.toml rca8_kit)
 
 pytest: gds block
 	$(PY) -m pytest -q tests

@@ -1,0 +1,6 @@
+# ---------------------------------------------------------------------------------------------
+# connect.tcl: supply nets of every rca8_kit instance
+# ---------------------------------------------------------------------------------------------
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
