@@ -40,8 +40,9 @@ yosys cd
 tee -q -o $out/synth_adder.stat stat -liberty $liberty kit_full_adder
 flatten -separator _ rca8_kit
 hierarchy -top rca8_kit
-# Each bit's sum wire is the kit_s bit it drives; left named, it would stay as an assign, which
-# OpenROAD's Verilog reader does not take. The carry wires keep their names.
+# Each bit's sum wire is the kit_s bit it drives. Left named, it stays as an assign, and OpenROAD
+# names the port's net after the wire, so the flat netlist keeps only the ports' names for them.
+# The carry wires keep their names.
 yosys rename -hide w:kit_bit*_s
 opt_clean -purge
 select -assert-none t:$*
