@@ -12,7 +12,7 @@ export PDK := ihp-sg13g2
 PY := .venv/bin/python
 CELLS := BIAS TAP FILL FA_CSINK_X1 FA_CSRC_X1 FA_CPL_X1
 
-.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report rca8-kit signoff signoff-block ripple ripple-report pending clean $(CELLS)
+.PHONY: all venv gds char lib verilog datasheets views reports place sizing test pytest block block-report rca8-kit rca8-kit-report signoff signoff-block ripple ripple-report pending clean $(CELLS)
 
 # the Liberty, Verilog and datasheet writers never draw a cell, so they are not a cell build's source
 PACKAGE := $(filter-out vosum/views/liberty.py vosum/views/verilog.py vosum/views/datasheet.py,$(wildcard vosum/*.py vosum/views/*.py))
@@ -132,13 +132,23 @@ block-report: block
 
 # rca8_kit, the same 8-bit ripple chain of the kit's standard cells, for comparison only:
 # outside CI. Yosys maps it, OpenROAD places and routes it on the kit's CoreSite as the kit's
-# platform does, KLayout merges it with the kit's GDS, and signoff extracts it; all into build/kit/.
+# platform does, KLayout merges it with the kit's GDS, signoff extracts it, and the ripple bench of
+# rca8_all runs on it at the library's corners; all into build/kit/ and signoff's own folders.
 KIT := build/kit
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 KIT_ENV := BLOCK=$(CURDIR)/$(KIT) FLOW=$(CURDIR)/blocks/rca8_kit/flow \
 	PLATFORM=$(FLOW_HOME)/platforms/ihp-sg13g2 TECH_LEF=$(KIT_CELLS)/lef/sg13g2_tech.lef \
 	CELL_LEF=$(KIT_CELLS)/lef/sg13g2_stdcell.lef CELL_CDL=$(KIT_CELLS)/cdl/sg13g2_stdcell.cdl
 KIT_OPENROAD = $(KIT_ENV) openroad -no_init -threads 2 -exit blocks/rca8_kit/flow
+KIT_SIM := build/signoff/rca8_kit.sim.ripple/spec/ripple
+# the ripple bench at one corner, and a copy of its deck and log, since each run of signoff sim
+# empties the folder of the one before
+define kit_ripple
+	$(call timed_in,$(KIT),9_ripple_$(1),signoff sim signoff/rca8_kit.toml ripple --corner $(1))
+	mkdir -p $(KIT)/ripple/$(1)
+	cp $(KIT_SIM)/$(1)/run.sp $(KIT_SIM)/$(1)/run.log $(KIT)/ripple/$(1)/
+
+endef
 
 rca8-kit: venv
 	rm -rf $(KIT)
@@ -154,6 +164,15 @@ rca8-kit: venv
 		--top rca8_kit --lef $(KIT_CELLS)/lef/sg13g2_tech.lef $(KIT_CELLS)/lef/sg13g2_stdcell.lef \
 		--gds $(KIT_CELLS)/gds/sg13g2_stdcell.gds)
 	$(call timed_in,$(KIT),7_extract,signoff extract signoff/rca8_kit.toml rca8_kit)
+	$(call timed_in,$(KIT),8_deck,$(PY) blocks/rca8_kit/kit_ripple.py deck $(KIT)/rca8_kit.cdl \
+		$(KIT)/rca8_kit_ripple.sp)
+	$(foreach corner,$(CORNERS),$(call kit_ripple,$(corner)))
+	$(PY) blocks/rca8_kit/kit_ripple.py csv $(KIT)/rca8_kit.cdl $(KIT)/ripple $(KIT)/rca8_kit_ripple.csv \
+		--corners $(CORNERS)
+
+# the delay table names its run, so only this target copies it into reports/
+rca8-kit-report: rca8-kit
+	cp $(KIT)/rca8_kit_ripple.csv reports/rca8_kit_ripple.csv
 
 pytest: gds block
 	$(PY) -m pytest -q tests
