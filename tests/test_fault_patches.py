@@ -9,7 +9,8 @@ import pytest
 
 from vosum.cell import ROOT
 
-FAULTS = tomllib.loads((ROOT / "signoff" / "vosum.toml").read_text())["fault"]
+FAULTS = [fault for config in ("vosum.toml", "rca8.toml")
+          for fault in tomllib.loads((ROOT / "signoff" / config).read_text())["fault"]]
 
 
 def applies_exactly(patch_text, cwd=ROOT):
