@@ -71,10 +71,11 @@ The next table gives what each folder holds.
 | `cells/NAME/` | `NAME.cdl` (the schematic with its sizes, the source of truth), `NAME.py` (placement and wiring), `NAME.lef` (generated into `build/`, copied here by `make views`), `NAME.v` (the model, generated from the CDL and the typical Liberty into `build/`, copied here by `make views`), `NAME.md` (the datasheet, generated from the committed CDL, LEF and Liberty and the kit's LEF and Liberty into `build/datasheets/` beside a picture of the layout, copied here by `make views`), `sizing.toml` (the sizing grid, where the cell has one) |
 | `lef/` | `vosum_site.lef` (generated into `build/`, copied here by `make views`) |
 | `lib/` | `vosum_typ_1p20V_25C.lib` and `vosum_slow_1p08V_125C.lib` (characterised into `build/lib/` by `make`, copied here by `make views`) |
-| `blocks/rca8/` | the block rca8_all: `rca8.py` (its Verilog, CDL and placement plan), `flow/` (the OpenROAD steps in Tcl), `merge.py` (the routed DEF merged with the cells' GDS in KLayout), `placed.py` (the bias column and row checks of the placed block), `report.py` (`reports/rca8_block.md`) |
-| `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`, all three adders from ideal inputs), `swing_driven.sp` (written by `swing.py`, FA_CPL_X1 with its inputs driven by inverters, each complement 20 ps late) and `coload.sp` (S against the load of CO) |
+| `blocks/rca8/` | the block rca8_all: `rca8.py` (its Verilog, CDL and placement plan), `flow/` (the OpenROAD steps in Tcl), `merge.py` (the routed DEF merged with the cells' GDS in KLayout), `placed.py` (the bias column and row checks of the placed block), `report.py` (`reports/rca8_block.md`), `spef.py` (the routed nets' capacitance from signoff's extraction, as SPEF), `ripple.py` (the ripple beside OpenSTA, `reports/rca8_ripple.md`) |
+| `blocks/rca8_kit/` | the kit-mapped reference chain rca8_kit, outside CI: `rca8_kit.v` (one full adder, eight bits), `synth.tcl` (Yosys with the platform's speed script), `flow/` (the OpenROAD steps on the kit's CoreSite), `kit_ripple.py` (its ripple deck and delay table) |
+| `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`, all three adders from ideal inputs), `swing_driven.sp` (written by `swing.py`, FA_CPL_X1 with its inputs driven by inverters, each complement 20 ps late) `coload.sp` (S against the load of CO) and `rca8_ripple.sp` (written by `rca8_ripple.py`, the carry ripple of rca8_all's chains) |
 | `doc/` | `design_review.rst`, the table of review findings with the fix and the test or run that covers each |
-| `signoff/` | `vosum.toml`, the locked `vosum.limits.toml`, and `pending` |
+| `signoff/` | `vosum.toml`, the locked `vosum.limits.toml`, `rca8.toml` (the routed block), `rca8_kit.toml` (the kit-mapped chain, outside CI), and `pending` |
 | `tests/` | pytest, with the channel-routing cases in `tests/cases/` (`python -m vosum.cases report` writes `reports/router.md`) |
 | `reports/` | short reports, in which every figure names the run that made it |
 
@@ -165,6 +166,21 @@ carry-in to the last carry-out, in the slower state, beside OpenSTA.
 OpenSTA is optimistic on every chain. The two BBL-PT chains are within the bound at both
 corners. The CPL chain misses three of its four: its first bit, driven by the bench's ramp,
 agrees within 1 %, and the gap grows with each stage that drives the next stage's pass network.
+
+`signoff/rca8.toml` also plants one fault, `tests/faults/rca8_cpl_complement_cut.patch`: bit 4
+of the CPL chain takes the true carry on its complement input as well. The netlist, the CDL and
+the routed block all follow it, so LVS passes, and the row `cpl_ripple_levels` must fail.
+
+`make rca8-kit`, outside CI, builds rca8_kit in `build/kit/`, the same 8-bit chain of one full
+adder that Yosys maps onto the kit's typical Liberty with the kit platform's speed script (two
+sg13g2_xnor2_1, two sg13g2_nor2_1 and one sg13g2_a21oi_1 a bit, 52.6 um2). OpenROAD places and
+routes it on the kit's CoreSite with the platform's tracks and fillers, on a die of 38.6 x 36.6
+um, KLayout merges it with the kit's GDS, and the ripple bench of rca8_all runs on its
+extraction at typ and slow; `signoff run signoff/rca8_kit.toml` passes on it.
+`make rca8-kit-report` copies its delays into `reports/rca8_kit_ripple.csv`, whose first lines
+name the run, and `reports/rca8_ripple.md` prints them beside our chains for comparison only.
+The kit chain's carry-out follows a rising carry-in after 1314 ps at typ and 2046 ps at slow,
+slower state, 2.2 to 2.9 times faster than our chains.
 
 ## 6. Liberty and Verilog
 
