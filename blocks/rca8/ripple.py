@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rca8_ripple as bench  # noqa: E402
 
 import rca8  # noqa: E402
+import stage  # noqa: E402
 from report import ReportError, fill, git, write  # noqa: E402
 
 COMMAND = "make ripple"
@@ -372,6 +373,7 @@ def render(run, table, chains, corners, with_sta, kit):
         out += [fill(f"The kit-mapped reference chain has not been run: {KIT_REFERENCE.relative_to(ROOT)} "
                      f"is missing.")]
     out.append("")
+    out += stage.section(section + 1, run["signoff"])
     return "\n".join(out)
 
 
