@@ -177,8 +177,9 @@ rca8-kit: venv
 rca8-kit-report: rca8-kit
 	cp $(KIT)/rca8_kit_ripple.csv reports/rca8_kit_ripple.csv
 
-# the routed block's extraction, which pytest's second readings and the ripple comparison read
-block-extract: block
+# the routed block's extraction, which pytest's second readings and the ripple comparison read;
+# it and ripple never build the block again, since the comparison must read the layout that signoff ran
+block-extract:
 	$(call clocked,block extraction,signoff extract signoff/rca8.toml rca8_all)
 
 pytest: gds block block-extract
@@ -193,7 +194,7 @@ signoff-block: block
 
 # the bench's delays beside OpenSTA's on the committed Liberty, with the routed nets' capacitance
 # from the netlist that signoff extracts and the bench simulates
-ripple: block block-extract
+ripple: block-extract
 	$(call clocked,ripple SPEF,$(PY) blocks/rca8/spef.py build/extracted/rca8_all.spice --out $(BLOCK)/rca8_all.spef)
 	$(call clocked,ripple OpenSTA and report,$(PY) blocks/rca8/ripple.py --block $(BLOCK) \
 		--spef $(BLOCK)/rca8_all.spef --rcx $(BLOCK)/6_final.spef)

@@ -191,3 +191,35 @@ def test_the_script_asks_both_rails_of_a_dual_chain_with_opposite_edges(tmp_path
     assert "arrival x_cirise_s1 x_ci rise {x_s[1]} fall" in text
     assert f"set_input_transition {bench.SLEW_PS / 1000:g}" in text
     assert f"set_load {bench.LOAD_FF / 1000:g}" in text
+
+
+# ---- signoff's run ----
+
+def signoff_folder(tmp_path, inputs, verdict="PASS"):
+    import json
+    (tmp_path / "report.json").write_text(json.dumps({"verdict": verdict, "inputs": inputs}))
+    return tmp_path
+
+
+def digest(name):
+    import hashlib
+    return hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
+
+
+def test_signoff_run_of_the_tree_is_read(tmp_path):
+    folder = signoff_folder(tmp_path, {"benches/rca8_ripple.sp": digest("benches/rca8_ripple.sp")})
+    assert ripple.signoff_run(folder, ["benches/rca8_ripple.sp"])[0] == "PASS"
+
+
+def test_signoff_run_of_another_deck_fails(tmp_path):
+    folder = signoff_folder(tmp_path, {"benches/rca8_ripple.sp": "0" * 64})
+    with pytest.raises(ripple.RippleError, match="another benches/rca8_ripple.sp"):
+        ripple.signoff_run(folder, ["benches/rca8_ripple.sp"])
+
+
+def test_signoff_run_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(ripple.RippleError, match="missing"):
+        ripple.signoff_run(tmp_path, ["benches/rca8_ripple.sp"])
+    (tmp_path / "report.json").write_text("{\"verdict\": ")
+    with pytest.raises(ripple.RippleError, match="cannot read"):
+        ripple.signoff_run(tmp_path, ["benches/rca8_ripple.sp"])

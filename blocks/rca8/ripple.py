@@ -2,6 +2,8 @@
 # ripple.py: the extracted ripple beside OpenSTA, per sum bit
 # ---------------------------------------------------------------------------------------------
 import argparse
+import hashlib
+import json
 import math
 import re
 import subprocess
@@ -16,7 +18,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rca8_ripple as bench  # noqa: E402
 
 import rca8  # noqa: E402
-import stage  # noqa: E402
 from report import ReportError, fill, git, write  # noqa: E402
 
 COMMAND = "make ripple"
@@ -27,6 +28,8 @@ PENDING = ROOT / "signoff" / "pending"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "rca8"
 BENCH = "ripple"
 KIT_REFERENCE = ROOT / "reports" / "rca8_kit_ripple.csv"
+# the signoff run's inputs that must be the tree's own
+SIGNOFF_INPUTS = ("benches/rca8_ripple.sp", "build/block/6_final.gds", "build/block/rca8_all.cdl")
 
 # OpenSTA's carry path within 10 % of the extracted ripple, per chain, edge and corner
 LIMIT_PCT = 10.0
@@ -96,6 +99,26 @@ def bench_corners(config):
     if not names:
         raise RippleError(f"{config}: no [[corner]]")
     return names
+
+
+def signoff_run(folder, inputs):
+    """The verdict of signoff's run in folder, whose inputs must be the tree's files now."""
+    path = Path(folder) / "report.json"
+    try:
+        data = json.loads(path.read_text())
+        verdict, recorded = data["verdict"], data["inputs"]
+    except FileNotFoundError:
+        raise RippleError(f"{path}: missing; run signoff run signoff/rca8.toml first")
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise RippleError(f"{path}: cannot read the verdict and inputs ({error})")
+    for name in inputs:
+        try:
+            digest = hashlib.sha256((ROOT / name).read_bytes()).hexdigest()
+        except FileNotFoundError:
+            raise RippleError(f"{ROOT / name}: missing")
+        if recorded.get(name) != digest:
+            raise RippleError(f"{path}: the run read another {name} than the tree's; run signoff again")
+    return verdict, datetime.fromtimestamp(path.stat().st_mtime).astimezone().strftime("%Y-%m-%d %H:%M %Z")
 
 
 def read_bench_log(path, chains):
@@ -292,8 +315,9 @@ def render(run, table, chains, corners, with_sta, kit):
            fill(f"This report was written on {run['date']} by blocks/rca8/ripple.py (`{COMMAND}`), "
                 f"with the tree at commit {run['commit']} (`git describe --always --dirty` gives "
                 f"{run['describe']}). Its ngspice figures are those of the ripple bench in the run of "
-                f"`signoff run signoff/rca8.toml` whose logs it read in {run['signoff']}, and its "
-                f"OpenSTA figures come from the runs in {run['work']}."), "",
+                f"`signoff run signoff/rca8.toml` that ended on {run['finished']} with SIGNOFF "
+                f"{run['verdict']}, whose logs it read in {run['signoff']} and whose deck and layout "
+                f"are the tree's, and its OpenSTA figures come from the runs in {run['work']}."), "",
            "## 1. Method", "",
            fill(f"The bench `benches/rca8_ripple.sp` runs on the block that signoff extracts from the "
                 f"routed layout. Each chain's carry-in is a straight ramp of {bench.SLEW_PS:g} ps from "
@@ -373,6 +397,8 @@ def render(run, table, chains, corners, with_sta, kit):
         out += [fill(f"The kit-mapped reference chain has not been run: {KIT_REFERENCE.relative_to(ROOT)} "
                      f"is missing.")]
     out.append("")
+    # stage.py reads this module's names, so it is imported only once they all exist
+    import stage
     out += stage.section(section + 1, run["signoff"])
     return "\n".join(out)
 
@@ -456,6 +482,7 @@ def main(argv=None):
         chains = bench.chains(rca8.block_ports(rca8.build()))
         corners = bench_corners(args.config)
         with_sta = [c for c in library_corners() if c in corners]
+        verdict, finished = signoff_run(run_folder, SIGNOFF_INPUTS)
         delays = {c: read_bench_log(run_folder / "spec" / BENCH / c / "run.log", chains) for c in corners}
         arrivals = {c: run_sta(c, chains, block, block / "sta" / c, args.spef) for c in with_sta}
         rcx = {c: run_sta(c, chains, block, block / "sta" / f"{c}_rcx", args.rcx) for c in with_sta}
@@ -464,7 +491,7 @@ def main(argv=None):
         kit = kit_rows(table)
         run = {"date": datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"),
                "commit": git("rev-parse", "HEAD"), "describe": git("describe", "--always", "--dirty"),
-               "signoff": run_folder, "work": block / "sta"}
+               "signoff": run_folder, "work": block / "sta", "verdict": verdict, "finished": finished}
         write(block / REPORT, render(run, table, chains, corners, with_sta, kit))
         draw(table, chains, corners, block / PICTURE)
     except (RippleError, ReportError, bench.BenchError, rca8.BlockError) as error:
