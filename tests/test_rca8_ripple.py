@@ -223,3 +223,12 @@ def test_signoff_run_missing_or_garbled_fails(tmp_path):
     (tmp_path / "report.json").write_text("{\"verdict\": ")
     with pytest.raises(ripple.RippleError, match="cannot read"):
         ripple.signoff_run(tmp_path, ["benches/rca8_ripple.sp"])
+
+
+def test_corners_read_in_order_and_a_file_without_fails(tmp_path):
+    path = tmp_path / "x.toml"
+    path.write_text('[[corner]]\nname = "b"\n[[corner]]\nname = "a"\n')
+    assert ripple.corner_names(path) == ["b", "a"]
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(ripple.RippleError, match="no"):
+        ripple.corner_names(path)

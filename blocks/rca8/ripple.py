@@ -77,8 +77,9 @@ def slowest(states):
     return max(sorted(states.items(), key=lambda item: order.index(item[0])), key=lambda item: item[1])
 
 
-def library_corners(path=LIMITS):
-    """The library's corners, each with a Liberty; from the locked limits."""
+def corner_names(path):
+    """The corners of a configuration or limits file, in its order: the locked limits give the
+    library's, each with a Liberty, and the block's configuration the bench's."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
@@ -86,18 +87,6 @@ def library_corners(path=LIMITS):
     names = [c["name"] for c in data.get("corner", [])]
     if not names:
         raise RippleError(f"{path}: no [[corner]]")
-    return names
-
-
-def bench_corners(config):
-    """The corners of the block's configuration, in its order."""
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except (FileNotFoundError, tomllib.TOMLDecodeError) as error:
-        raise RippleError(f"{config}: cannot read the corners ({error})")
-    names = [c["name"] for c in data.get("corner", [])]
-    if not names:
-        raise RippleError(f"{config}: no [[corner]]")
     return names
 
 
@@ -480,8 +469,8 @@ def main(argv=None):
     block, run_folder = Path(args.block).resolve(), Path(args.signoff).resolve()
     try:
         chains = bench.chains(rca8.block_ports(rca8.build()))
-        corners = bench_corners(args.config)
-        with_sta = [c for c in library_corners() if c in corners]
+        corners = corner_names(args.config)
+        with_sta = [c for c in corner_names(LIMITS) if c in corners]
         verdict, finished = signoff_run(run_folder, SIGNOFF_INPUTS)
         delays = {c: read_bench_log(run_folder / "spec" / BENCH / c / "run.log", chains) for c in corners}
         arrivals = {c: run_sta(c, chains, block, block / "sta" / c, args.spef) for c in with_sta}
