@@ -297,6 +297,12 @@ def ps(value):
     return f"{value * 1e12:.0f}"
 
 
+def shown(path):
+    """A path as the report prints it: from the project's root where it lies inside."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
 def render(run, table, chains, corners, with_sta, kit):
     states = [s for s, _, _ in bench.STATES]
     state_words = {s: f"A = {a}, B = {b}" for s, a, b in bench.STATES}
@@ -388,7 +394,7 @@ def render(run, table, chains, corners, with_sta, kit):
     out.append("")
     # stage.py reads this module's names, so it is imported only once they all exist
     import stage
-    out += stage.section(section + 1, run["signoff"])
+    out += stage.section(section + 1, run["folder"])
     return "\n".join(out)
 
 
@@ -480,7 +486,8 @@ def main(argv=None):
         kit = kit_rows(table)
         run = {"date": datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"),
                "commit": git("rev-parse", "HEAD"), "describe": git("describe", "--always", "--dirty"),
-               "signoff": run_folder, "work": block / "sta", "verdict": verdict, "finished": finished}
+               "signoff": shown(run_folder), "folder": run_folder, "work": shown(block / "sta"), "verdict": verdict,
+               "finished": finished}
         write(block / REPORT, render(run, table, chains, corners, with_sta, kit))
         draw(table, chains, corners, block / PICTURE)
     except (RippleError, ReportError, bench.BenchError, rca8.BlockError) as error:
