@@ -486,8 +486,8 @@ def main(argv=None):
         kit = kit_rows(table)
         run = {"date": datetime.now().astimezone().strftime("%Y-%m-%d %H:%M %Z"),
                "commit": git("rev-parse", "HEAD"), "describe": git("describe", "--always", "--dirty"),
-               "signoff": shown(run_folder), "folder": run_folder, "work": shown(block / "sta"), "verdict": verdict,
-               "finished": finished}
+               "signoff": shown(run_folder), "folder": run_folder, "work": shown(block / "sta"),
+               "verdict": verdict, "finished": finished}
         write(block / REPORT, render(run, table, chains, corners, with_sta, kit))
         draw(table, chains, corners, block / PICTURE)
     except (RippleError, ReportError, bench.BenchError, rca8.BlockError) as error:
