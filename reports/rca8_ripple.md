@@ -1,8 +1,8 @@
 # rca8_all ripple beside OpenSTA
 
-This report was written on 2026-12-20 22:17 UTC by blocks/rca8/ripple.py (`make ripple`), with
-the tree at commit 00f84e293b8cee984a1edd82d5a6d60d085ba3b7 (`git describe --always --dirty`
-gives 00f84e2). Its ngspice figures are those of the ripple bench in the run of
+This report was written on 2026-12-20 22:18 UTC by blocks/rca8/ripple.py (`make ripple`), with
+the tree at commit f0a8ef8f1b3213803f7317b99e24e5aad89b8c2a (`git describe --always --dirty`
+gives f0a8ef8). Its ngspice figures are those of the ripple bench in the run of
 `signoff run signoff/rca8.toml` that ended on 2026-12-20 22:15 UTC with SIGNOFF PASS, whose
 logs it read in build/signoff/rca8 and whose deck and layout are the tree's, and its OpenSTA
 figures come from the runs in build/block/sta.
