@@ -207,7 +207,7 @@ pending:
 	@echo "== signoff/pending: open items"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-test: block pytest signoff signoff-block ripple pending
+test: block signoff signoff-block ripple pytest pending
 
 clean:
 	rm -rf build

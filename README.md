@@ -27,9 +27,10 @@ into their committed places (`cells/NAME/NAME.lef`, `cells/NAME/NAME.v`, `cells/
 `lef/vosum_site.lef`, `lib/vosum_CORNER.lib`); a
 change that moves a view commits the copy with it, and signoff's `rebuilt` check fails a
 committed view that differs from its `build/` copy.
-`make test` places and routes the block rca8_all (`make block`, section 5), runs pytest, then
-`signoff run signoff/vosum.toml` and `signoff run signoff/rca8.toml`, then sets the block's
-ripple beside OpenSTA (`make ripple`, section 5), and then prints the rows of `signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
+`make test` places and routes the block rca8_all (`make block`, section 5), runs
+`signoff run signoff/vosum.toml` and `signoff run signoff/rca8.toml`, sets the block's ripple
+beside OpenSTA (`make ripple`, section 5), runs pytest, whose second readings of the block read
+what those steps wrote, and then prints the rows of `signoff/pending`. The script `.ci/run` installs the Debian packages it needs, runs `make`, fails
 if `make` changed a tracked file, and runs `make test`. `PDK_ROOT` must name the folder that
 holds the kit and `FLOW_HOME` the OpenROAD flow; `make` stops with a message when either is not
 set.
