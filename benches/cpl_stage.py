@@ -88,8 +88,8 @@ def ramp_fits(ramp_s, skew_s=0.0):
     start = MID_NS * 1e-9 + skew_s - ramp_s / 2
     end = MID_NS * 1e-9 + skew_s + ramp_s / 2
     if ramp_s <= 0 or start <= 0 or end >= STOP_NS * 1e-9:
-        raise StageError(f"a ramp of {ramp_s * 1e12:.1f} ps at {skew_s * 1e12:+.1f} ps does not fit "
-                         f"between 0 and {STOP_NS:g} ns")
+        raise StageError(f"a ramp of {ramp_s * 1e12:.1f} ps at {skew_s * 1e12:+.1f} ps does not "
+                         f"fit between 0 and {STOP_NS:g} ns")
     return ramp_s
 
 
@@ -161,8 +161,10 @@ def sta_script(corner, measured):
              "link_design cpl_stage",
              "set_cmd_units -time ns -capacitance pF",
              f"set_input_transition {SLEW_PS / 1000:g} [get_ports {{ci cin ci_heavy cin_heavy}}]",
-             f"set_input_transition {measured['co1_transition_ps'] / 1000:.6g} [get_ports ci_alone]",
-             f"set_input_transition {measured['con1_transition_ps'] / 1000:.6g} [get_ports cin_alone]",
+             f"set_input_transition {measured['co1_transition_ps'] / 1000:.6g} "
+             "[get_ports ci_alone]",
+             f"set_input_transition {measured['con1_transition_ps'] / 1000:.6g} "
+             "[get_ports cin_alone]",
              f"set_load {LOAD_FF / 1000:g} [get_ports {{s2 co2 s_alone co_alone}}]",
              f"set_load {measured['ci_equivalent_f'] / pf:.6g} [get_ports co_heavy]",
              f"set_load {measured['cin_equivalent_f'] / pf:.6g} [get_ports con_heavy]",
@@ -227,13 +229,16 @@ def steps(result):
     ps = 1e12
     first = [("OpenSTA, the Liberty's CI pin capacitance on CO", sta["stage1_arrival_s"] * ps),
              ("ngspice, the same capacitances on CO and CON", lumped["liberty"]["stage_delay_ps"]),
-             ("ngspice, the second stage's charge as capacitances", lumped["equivalent"]["stage_delay_ps"]),
+             ("ngspice, the second stage's charge as capacitances",
+              lumped["equivalent"]["stage_delay_ps"]),
              ("ngspice, the second stage itself", pair["stage1_delay_ps"])]
     second = [("OpenSTA, at OpenSTA's CO(1) transition",
                (sta["stage2_arrival_s"] - sta["stage1_arrival_s"]) * ps),
               ("OpenSTA, at CO(1)'s transition in ngspice", sta["alone_arrival_s"] * ps),
-              ("ngspice, CI and CIN ramps of CO(1)'s transition", alone["co1_transition"]["stage_delay_ps"]),
-              ("ngspice, CIN's ramp of CON(1)'s transition", alone["measured_transitions"]["stage_delay_ps"]),
+              ("ngspice, CI and CIN ramps of CO(1)'s transition",
+               alone["co1_transition"]["stage_delay_ps"]),
+              ("ngspice, CIN's ramp of CON(1)'s transition",
+               alone["measured_transitions"]["stage_delay_ps"]),
               ("ngspice, CIN's ramp moved by CON(1)'s skew", alone["measured_skew"]["stage_delay_ps"]),
               ("ngspice, the first stage driving it", pair["stage2_delay_ps"])]
     return [("first", first), ("second", second)]
@@ -273,7 +278,7 @@ def study(corner_name, out=OUT):
     # case 1: the pair
     pair = run(folder / "pair", "cpl_stage", corner, dict(base, ci_ramp=ci_ramp),
                ["stage1_delay_ps", "stage2_delay_ps", "co1_transition_ps", "con1_transition_ps",
-                "con1_skew_ps", "nc2_after_co1_ps", "con1_at_nc2_half_v",
+                "con1_skew_ps", "nc2_after_co1_ps", "con1_at_nc2_half_v", "pc2_at_nc2_half_v",
                 "cin2_current_at_nc2_half_ua", "ci2_charge_fc", "ci2_charge_early_fc",
                 "cin2_charge_fc", "cin2_charge_early_fc"],
                {"co1_end_v": 1, "con1_end_v": 0, "co2_end_v": 1})
@@ -309,7 +314,8 @@ def study(corner_name, out=OUT):
     for name, (co_load, con_load) in loads.items():
         lumped[name] = run(folder / f"lumped_{name}", "cpl_stage_lumped", corner,
                            dict(base, ci_ramp=ci_ramp, co_load=co_load, con_load=con_load),
-                           ["stage_delay_ps", "co_transition_ps", "con_transition_ps", "con_skew_ps"],
+                           ["stage_delay_ps", "co_transition_ps", "con_transition_ps",
+                            "con_skew_ps"],
                            {"co_end_v": 1, "con_end_v": 0})
     sta = run_sta(folder / "sta", corner_name, pair)
     result = {"corner": corner_name, "describe": git_describe(), "slew_ps": SLEW_PS,

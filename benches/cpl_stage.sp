@@ -38,6 +38,7 @@ meas tran con1_low when v(CON1)=$&low fall=1
 meas tran nc2_half when v(x2.nc)=$&half fall=1
 meas tran con1_at_nc2_half find v(CON1) when v(x2.nc)=$&half fall=1
 meas tran icin2_at_nc2_half find i(vprobe_cin) when v(x2.nc)=$&half fall=1
+meas tran pc2_at_nc2_half find v(x2.pc) when v(x2.nc)=$&half fall=1
 meas tran qci2_whole integ i(vprobe_ci) from=0
 meas tran qci2_early integ i(vprobe_ci) from=0 to=$&co1_half
 meas tran qcin2_whole integ i(vprobe_cin) from=0
@@ -54,6 +55,7 @@ let con1_transition_ps = 1e12 * (con1_low - con1_high)
 let con1_skew_ps = 1e12 * (con1_half - co1_half)
 let nc2_after_co1_ps = 1e12 * (nc2_half - co1_half)
 let con1_at_nc2_half_v = con1_at_nc2_half
+let pc2_at_nc2_half_v = pc2_at_nc2_half
 * the current that the second stage's CIN returns into the first stage's CON
 let cin2_current_at_nc2_half_ua = -1e6 * icin2_at_nc2_half
 let ci2_charge_fc = 1e15 * qci2_whole
@@ -62,7 +64,7 @@ let cin2_charge_fc = -1e15 * qcin2_whole
 let cin2_charge_early_fc = -1e15 * qcin2_early
 print vdd_v co1_end_v con1_end_v co2_end_v
 print stage1_delay_ps stage2_delay_ps co1_transition_ps con1_transition_ps con1_skew_ps
-print nc2_after_co1_ps con1_at_nc2_half_v cin2_current_at_nc2_half_ua
+print nc2_after_co1_ps con1_at_nc2_half_v pc2_at_nc2_half_v cin2_current_at_nc2_half_ua
 print ci2_charge_fc ci2_charge_early_fc cin2_charge_fc cin2_charge_early_fc
 * the waveforms that drive the second stage, for cpl_stage_replay.sp
 set wr_singlescale
