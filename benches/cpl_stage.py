@@ -6,7 +6,6 @@ import argparse
 import json
 import math
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -93,12 +92,13 @@ def ramp_fits(ramp_s, skew_s=0.0):
     return ramp_s
 
 
-def run(folder, name, corner, params, names, levels, files=()):
-    """One deck in its own folder; its named figures, its end levels checked."""
+def run(folder, name, corner, params, names, levels, files=None):
+    """One deck in its own folder, beside the files {name: text}; its named figures, its end
+    levels checked."""
     text = deck(name, corner, params)
     folder.mkdir(parents=True, exist_ok=True)
-    for path in files:
-        shutil.copy(path, folder / Path(path).name)
+    for file_name, file_text in (files or {}).items():
+        (folder / file_name).write_text(file_text)
     try:
         figs = run_deck(folder, text)
     except SizingError as error:
@@ -107,6 +107,41 @@ def run(folder, name, corner, params, names, levels, files=()):
     found = need(figs, ["vdd_v", *levels, *names], where)
     on_rail(found, levels, where)
     return found
+
+
+def read_waves(text, where):
+    """Rows (time, CO(1), CON(1)) of the pair's recorded waveforms; a row that is not three
+    numbers, or times that do not rise, fail."""
+    rows = []
+    for k, line in enumerate(text.splitlines()):
+        try:
+            row = tuple(float(v) for v in line.split())
+        except ValueError:
+            row = ()
+        if len(row) != 3 or not all(math.isfinite(v) for v in row):
+            raise StageError(f"{where}:{k + 1}: not a time and two voltages")
+        if rows and row[0] <= rows[-1][0]:
+            raise StageError(f"{where}:{k + 1}: time {row[0]:g} does not follow {rows[-1][0]:g}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise StageError(f"{where}: fewer than two rows")
+    return rows
+
+
+def ramp_at(t, half_s, ramp_s, vdd, rising):
+    """An ideal ramp's voltage at t: it crosses 50 % at half_s and takes ramp_s, 0 to 100 %."""
+    share = min(1.0, max(0.0, (t - half_s) / ramp_s + 0.5))
+    return vdd * (share if rising else 1 - share)
+
+
+def waves_text(rows, column, half_s, ramp_s, vdd):
+    """The rows with column 1 (CO(1), rising) or 2 (CON(1), falling) replaced by a ramp."""
+    out = []
+    for row in rows:
+        values = list(row)
+        values[column] = ramp_at(row[0], half_s, ramp_s, vdd, column == 1)
+        out.append(" ".join(f"{v:.9e}" for v in values))
+    return "\n".join(out) + "\n"
 
 
 def pin_caps(path):
@@ -299,12 +334,21 @@ def study(corner_name, out=OUT):
                           dict(base, ci_ramp=ci, cin_ramp=cin, cin_skew=skew),
                           ["stage_delay_ps", "cin_skew_ps"], {"co_end_v": 1})
 
-    # case 2, the recorded waveforms
+    # case 2, the recorded waveforms, then each with one of them a ramp
     waves = folder / "pair" / "pair_waves.txt"
     if not waves.is_file():
         raise StageError(f"{waves}: missing; the pair's run wrote no waveforms")
-    replay = run(folder / "replay", "cpl_stage_replay", corner, {"load": LOAD_FF * ff},
-                 ["stage_delay_ps"], {"co_end_v": 1}, files=[waves])
+    recorded = waves.read_text()
+    rows = read_waves(recorded, waves)
+    co1_half = MID_NS * 1e-9 + pair["stage1_delay_ps"] * ps
+    con1_half = co1_half + pair["con1_skew_ps"] * ps
+    sources = {"replay": recorded,
+               "replay_ci_ramp": waves_text(rows, 1, co1_half, co1_ramp, vdd),
+               "replay_cin_ramp": waves_text(rows, 2, con1_half, con1_ramp, vdd)}
+    replay = {}
+    for name, text in sources.items():
+        replay[name] = run(folder / name, "cpl_stage_replay", corner, {"load": LOAD_FF * ff},
+                           ["stage_delay_ps"], {"co_end_v": 1}, files={"pair_waves.txt": text})
 
     # case 3: the first stage on lumped loads, and OpenSTA
     caps = pin_caps(ROOT / "lib" / f"vosum_{corner_name}.lib")

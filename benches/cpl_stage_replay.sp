@@ -3,9 +3,10 @@ cpl_stage_replay: one extracted FA_CPL_X1 on the carry waveforms that cpl_stage.
 * cpl_stage_replay.sp: the second carry stage on recorded waveforms
 * ---------------------------------------------------------------------------------------------
 * benches/cpl_stage.py puts the kit's models, the corner, the extracted cell and the parameters
-* load and a .tran line in front of this deck, and copies pair_waves.txt, which cpl_stage.sp
-* wrote, beside it. Its two columns, the first stage's CO and CON, drive CI and CIN through
-* ideal sources, so that the stage sees the voltages of the pair with no driver behind them.
+* load and a .tran line in front of this deck, and writes pair_waves.txt beside it, the
+* waveforms that cpl_stage.sp recorded or a copy with one of them replaced by a ramp. Its two
+* columns, the first stage's CO and CON, drive CI and CIN through ideal sources, so that the
+* stage sees the voltages of the pair with no driver behind them.
 va A 0 {vdd}
 van AN 0 0
 vb B 0 0

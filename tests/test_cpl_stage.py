@@ -173,3 +173,40 @@ def test_step_changes_add_up_to_the_gap_whichever_way_it_goes():
         second = rows[4:]
         total = sum(float(row.split("|")[4]) for row in second[1:])
         assert total == pytest.approx(pair2 - 311.4, abs=0.3)
+
+
+# the recorded waveforms and their ramps
+WAVES = "0 0 1.2\n1e-10 0.6 0.6\n2e-10 1.2 0\n"
+
+
+def test_waves_read_as_rows():
+    assert C.read_waves(WAVES, "pair_waves.txt") == [(0, 0, 1.2), (1e-10, 0.6, 0.6), (2e-10, 1.2, 0)]
+
+
+@pytest.mark.parametrize("text,match", [
+    ("0 0 1.2\n1e-10 0.6\n", "not a time and two voltages"),
+    ("0 0 1.2\n1e-10 high 0.6\n", "not a time and two voltages"),
+    ("0 0 1.2\n1e-10 nan 0.6\n", "not a time and two voltages"),
+    ("0 0 1.2\n0 0.6 0.6\n", "does not follow"),
+    ("0 0 1.2\n", "fewer than two rows"),
+    ("", "fewer than two rows")])
+def test_waves_garbled_or_short_fail(text, match):
+    with pytest.raises(C.StageError, match=match):
+        C.read_waves(text, "pair_waves.txt")
+
+
+@pytest.mark.parametrize("t,rising,value", [(0.0, True, 0.0), (0.9e-10, True, 0.0), (1e-10, True, 0.6),
+                                            (1.05e-10, True, 0.9), (1.2e-10, True, 1.2),
+                                            (0.0, False, 1.2), (1.05e-10, False, 0.3), (1.2e-10, False, 0.0)])
+def test_ramp_crosses_half_at_its_time_and_stays_on_its_rails(t, rising, value):
+    assert C.ramp_at(t, 1e-10, 2e-11, 1.2, rising) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("column", [1, 2])
+def test_waves_text_replaces_one_column_only(column):
+    rows = C.read_waves(WAVES, "pair_waves.txt")
+    out = C.read_waves(C.waves_text(rows, column, 1e-10, 1e-10, 1.2), "ramped")
+    other = 3 - column
+    assert [r[other] for r in out] == pytest.approx([r[other] for r in rows])
+    ramp = [C.ramp_at(r[0], 1e-10, 1e-10, 1.2, column == 1) for r in rows]
+    assert [r[column] for r in out] == pytest.approx(ramp)
