@@ -192,7 +192,9 @@ The findings follow, in the order of the shared review and then the project's ow
        inputs is open (pending row ``plan:review:case2_sta_driven``). The ripple comparison
        (``make ripple``) drives each carry-in from the stage before it: FA_CSINK_X1 and
        FA_CSRC_X1 stay within 10 % of OpenSTA, and FA_CPL_X1, which takes CI and CIN on the
-       sources of pass transistors, misses (pending rows ``sta:cpl:*``).
+       sources of pass transistors, misses (pending rows ``sta:cpl:*``); ``benches/cpl_stage.py``
+       (``reports/cpl_stage.md``) shows the driving stage's CON held near 0.2 V by the pass
+       network's current while CIN falls, which the Liberty's ideal ramps leave out.
    * - C3
      - Eight vectors in count order leave 49 of the 56 changes of S untested.
      - medium

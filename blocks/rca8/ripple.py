@@ -328,10 +328,12 @@ def render(run, table, chains, corners, with_sta, kit):
                 f"cells, which their Liberty holds since it was characterised on the cells' own "
                 f"extraction. Both sides thus see the same wiring, and the comparison judges the "
                 f"Liberty and the delay calculation alone. OpenSTA takes the same input transition and "
-                f"loads, and gives the latest arrival at each output after the carry-in's edge; on the "
-                f"dual-rail chain, the later of the paths from the carry-in and from its complement. Its "
-                f"tables hold the slowest side state of each arc, so it is set beside the slower of the "
-                f"two propagate states."), "",
+                f"loads, and gives the latest arrival at each output after the carry-in's edge. On the "
+                f"dual-rail chain it is asked for the paths from the carry-in and from its complement "
+                f"and takes the later, but the Liberty holds arcs from the true inputs only, each "
+                f"characterised with its complement ramping at the same time, so every path starts at "
+                f"the carry-in. Its tables hold the slowest side state of each arc, so it is set beside "
+                f"the slower of the two propagate states."), "",
            fill(f"A second OpenSTA column reads the SPEF of OpenROAD's extraction of the routed wires, "
                 f"with the rules of the flow's ihp-sg13g2 platform (the kit holds no extraction rules "
                 f"of its own). On the carry nets it gives 0.55 to 0.9 times the routed capacitance of "

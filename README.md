@@ -74,7 +74,7 @@ The next table gives what each folder holds.
 | `lib/` | `vosum_typ_1p20V_25C.lib` and `vosum_slow_1p08V_125C.lib` (characterised into `build/lib/` by `make`, copied here by `make views`) |
 | `blocks/rca8/` | the block rca8_all: `rca8.py` (its Verilog, CDL and placement plan), `flow/` (the OpenROAD steps in Tcl), `merge.py` (the routed DEF merged with the cells' GDS in KLayout), `placed.py` (the bias column and row checks of the placed block), `report.py` (`reports/rca8_block.md`), `spef.py` (the routed nets' capacitance from signoff's extraction, as SPEF), `ripple.py` (the ripple beside OpenSTA, `reports/rca8_ripple.md`) |
 | `blocks/rca8_kit/` | the kit-mapped reference chain rca8_kit, outside CI: `rca8_kit.v` (one full adder, eight bits), `synth.tcl` (Yosys with the platform's speed script), `flow/` (the OpenROAD steps on the kit's CoreSite), `kit_ripple.py` (its ripple deck and delay table) |
-| `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`, all three adders from ideal inputs), `swing_driven.sp` (written by `swing.py`, FA_CPL_X1 with its inputs driven by inverters, each complement 20 ps late) `coload.sp` (S against the load of CO) and `rca8_ripple.sp` (written by `rca8_ripple.py`, the carry ripple of rca8_all's chains) |
+| `benches/` | ngspice decks that signoff runs on extracted netlists, among them `swing.sp` (written by `swing.py`, all three adders from ideal inputs), `swing_driven.sp` (written by `swing.py`, FA_CPL_X1 with its inputs driven by inverters, each complement 20 ps late) `coload.sp` (S against the load of CO), `rca8_ripple.sp` (written by `rca8_ripple.py`, the carry ripple of rca8_all's chains) and `cpl_stage*.sp` (written and run by `cpl_stage.py` outside CI, two FA_CPL_X1 stages beside OpenSTA) |
 | `doc/` | `design_review.rst`, the table of review findings with the fix and the test or run that covers each |
 | `signoff/` | `vosum.toml`, the locked `vosum.limits.toml`, `rca8.toml` (the routed block), `rca8_kit.toml` (the kit-mapped chain, outside CI), and `pending` |
 | `tests/` | pytest, with the channel-routing cases in `tests/cases/` (`python -m vosum.cases report` writes `reports/router.md`) |
@@ -168,6 +168,11 @@ f0a8ef8.
 OpenSTA is optimistic on every chain. The two BBL-PT chains are within the bound at both
 corners. The CPL chain misses three of its four: its first bit, driven by the bench's ramp,
 agrees within 1 %, and the gap grows with each stage that drives the next stage's pass network.
+`benches/cpl_stage.py`, a study outside CI (`reports/cpl_stage.md`), shows why on two stages:
+while a stage's CIN falls, its cross-coupled pull-ups still conduct back through the pass
+devices into the previous stage's CON pull-down, which holds CIN near 0.2 V where the
+characterisation's ideal source holds 0 V, and the Liberty, which ramps CIN ideally in its CI
+tables and has no arc from CIN, cannot see it.
 
 `signoff/rca8.toml` also plants one fault, `tests/faults/rca8_cpl_complement_cut.patch`: bit 4
 of the CPL chain takes the true carry on its complement input as well. The netlist, the CDL and
