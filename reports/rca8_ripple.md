@@ -1,8 +1,8 @@
 # rca8_all ripple beside OpenSTA
 
-This report was written on 2026-12-20 22:18 UTC by blocks/rca8/ripple.py (`make ripple`), with
-the tree at commit f0a8ef8f1b3213803f7317b99e24e5aad89b8c2a (`git describe --always --dirty`
-gives f0a8ef8). Its ngspice figures are those of the ripple bench in the run of
+This report was written on 2026-12-20 22:46 UTC by blocks/rca8/ripple.py (`make ripple`), with
+the tree at commit 0e6a29f6ad4026f21247e50e3741257ee2453c7e (`git describe --always --dirty`
+gives 0e6a29f). Its ngspice figures are those of the ripple bench in the run of
 `signoff run signoff/rca8.toml` that ended on 2026-12-20 22:15 UTC with SIGNOFF PASS, whose
 logs it read in build/signoff/rca8 and whose deck and layout are the tree's, and its OpenSTA
 figures come from the runs in build/block/sta.
@@ -22,9 +22,11 @@ routed net's capacitance there, less the wiring of its pins inside the cells, wh
 Liberty holds since it was characterised on the cells' own extraction. Both sides thus see the
 same wiring, and the comparison judges the Liberty and the delay calculation alone. OpenSTA
 takes the same input transition and loads, and gives the latest arrival at each output after
-the carry-in's edge; on the dual-rail chain, the later of the paths from the carry-in and from
-its complement. Its tables hold the slowest side state of each arc, so it is set beside the
-slower of the two propagate states.
+the carry-in's edge. On the dual-rail chain it is asked for the paths from the carry-in and
+from its complement and takes the later, but the Liberty holds arcs from the true inputs only,
+each characterised with its complement ramping at the same time, so every path starts at the
+carry-in. Its tables hold the slowest side state of each arc, so it is set beside the slower of
+the two propagate states.
 
 A second OpenSTA column reads the SPEF of OpenROAD's extraction of the routed wires, with the
 rules of the flow's ihp-sg13g2 platform (the kit holds no extraction rules of its own). On the
