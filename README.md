@@ -154,7 +154,7 @@ comparison and a hand estimate of one stage stand in `reports/rca8_ripple.md` wi
 made them; `make ripple-report` copies the report there, and a plot of delay against bit stays
 in `build/block/rca8_ripple.png`. The next table gives the carry path of each chain, from the
 carry-in to the last carry-out, in the slower state, beside OpenSTA, from the report's run on
-f0a8ef8.
+0e6a29f.
 
 | chain | carry-in | typ, ngspice | typ, OpenSTA | slow, ngspice | slow, OpenSTA |
 |---|---|---|---|---|---|
