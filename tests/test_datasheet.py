@@ -277,7 +277,7 @@ GARBLED = {
     "Liberty group": (lambda c: c.liberty(CORNERS[1]), "  cell (FA_CSINK_X1) {", "  cell (FA_CSINK_X1) { {"),
     "Liberty unit": (lambda c: c.liberty(CORNERS[0]), 'leakage_power_unit : "1pW";', 'leakage_power_unit : "1pJ";'),
     "kit Liberty": (lambda c: c.kit_liberty(CORNERS[1]), "cell (sg13g2_xor2_1) {", "cell (sg13g2_xor2_1) {{"),
-    "kit LEF": (lambda c: c.kit_lef(), "FOREIGN sg13g2_xor2_1 0 0 ;\n  SIZE 3.84 BY", "FOREIGN sg13g2_xor2_1 0 0 ;\n  SIZE 3.84"),
+    "kit LEF": (lambda c: c.kit_lef(), "FOREIGN sg13g2_xnor2_1 0 0 ;\n  SIZE 3.84 BY", "FOREIGN sg13g2_xnor2_1 0 0 ;\n  SIZE 3.84"),
 }
 
 
@@ -333,7 +333,7 @@ def test_a_cell_not_in_the_liberty_says_so(tmp_path, files):
     sheet = D.text(ADDER, copy)
     assert f"hold no {ADDER} yet" in sheet
     assert "Worst arc" not in sheet and "standing current" not in sheet and "capacitance at" not in sheet
-    assert "## 5. The kit beside it" in sheet and "| sites | 45 of 0.48 um | 28 of 0.48 um |" in sheet
+    assert "## 5. The kit beside it" in sheet and "| sites | 45 of 0.48 um | 29 of 0.48 um |" in sheet
 
 
 def test_bias_states_its_standing_power(sheets):

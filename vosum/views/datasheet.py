@@ -31,7 +31,8 @@ KIT_COLOURS = "libs.tech/klayout/tech/sg13g2.lyp"
 
 # A full adder mapped onto the kit's cells: S = (A ^ B) ^ CI from two XOR2, and
 # CO = (A & B) | (CI & (A ^ B)) from one AND2 and one A21O.
-KIT_ADDER = (("sg13g2_xor2_1", 2), ("sg13g2_and2_1", 1), ("sg13g2_a21o_1", 1))
+# the full adder that Yosys maps with the kit platform's speed script (make rca8-kit)
+KIT_ADDER = (("sg13g2_xnor2_1", 2), ("sg13g2_nor2_1", 2), ("sg13g2_a21oi_1", 1))
 KIT_XOR = "sg13g2_xor2_1"
 KIT_XOR_ARC = ("A", "X", "non_unate")    # related pin, pin, timing sense
 

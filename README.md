@@ -98,8 +98,8 @@ names, with the run that made them.
 
 Each cell's datasheet gives its function, ports, devices and size, and for a cell with logic
 its worst arc, leakage per state and output loads at both corners from the Liberty; each
-adder's sets it beside a full adder mapped onto the kit's cells (50.8 um2) and the kit's
-sg13g2_xor2_1.
+adder's sets it beside a full adder mapped onto the kit's cells (52.6 um2, the mapping of the
+kit platform's speed script, as `make rca8-kit` makes it) and the kit's sg13g2_xor2_1.
 
 All six cells are drawn and pass signoff's drc, lvs, pex, lef, abutment and original checks,
 and the three adders pass logic at both corners of the specification; FA_CPL_X1 is driven with
@@ -221,8 +221,8 @@ The next table gives each adder's slowest arc at the middle point of the grid (i
 the max_capacitance of its outputs, from the characterisation that `make` ran for the commit
 that brought FA_CSRC_X1 and FA_CPL_X1 into the Liberty (on 4 and 2 cores; the figures do not
 depend on the cores). The kit's sg13g2_xor2_1, A to X, stands beside them from the kit's own
-Liberty at the same point, and the kit's full adder of two sg13g2_xor2_1, one sg13g2_and2_1 and
-one sg13g2_a21o_1 takes 50.8 um2 by the SIZE lines of its LEF.
+Liberty at the same point, and the kit's full adder of two sg13g2_xnor2_1, two sg13g2_nor2_1 and
+one sg13g2_a21oi_1 takes 52.6 um2 by the SIZE lines of its LEF.
 
 | cell | corner | slowest arc | delay | energy | mean leakage | max_capacitance |
 |---|---|---|---|---|---|---|

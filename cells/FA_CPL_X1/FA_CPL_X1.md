@@ -104,16 +104,16 @@ Each max_capacitance is the largest load of the grid at which every characterise
 
 ## 8. The kit beside it
 
-A full adder mapped onto the kit's cells takes two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1. The next table sets FA_CPL_X1 beside it, with the kit's sizes from the SIZE lines of $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, summed.
+A full adder mapped onto the kit's cells takes two sg13g2_xnor2_1, two sg13g2_nor2_1 and one sg13g2_a21oi_1. The next table sets FA_CPL_X1 beside it, with the kit's sizes from the SIZE lines of $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, summed.
 
 | figure | FA_CPL_X1 | kit-mapped full adder |
 |---|---|---|
-| width (um) | 20.64 | 13.44 |
+| width (um) | 20.64 | 13.92 |
 | height (um) | 5.04 | 3.78 |
-| sites | 43 of 0.48 um | 28 of 0.48 um |
-| area (um2) | 104.026 | 50.8032 |
+| sites | 43 of 0.48 um | 29 of 0.48 um |
+| area (um2) | 104.026 | 52.6176 |
 
-FA_CPL_X1 takes 2.05 times the area of the kit-mapped full adder.
+FA_CPL_X1 takes 1.98 times the area of the kit-mapped full adder.
 
 The next table gives sg13g2_xor2_1's A to X delay from its non_unate timing group in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, at the middle point of the grid (input transition 329.4 ps, load 64.8 fF), beside FA_CPL_X1's worst arc.
 

@@ -93,16 +93,16 @@ Each max_capacitance is the largest load of the grid at which every characterise
 
 ## 8. The kit beside it
 
-A full adder mapped onto the kit's cells takes two sg13g2_xor2_1, one sg13g2_and2_1 and one sg13g2_a21o_1. The next table sets FA_CSRC_X1 beside it, with the kit's sizes from the SIZE lines of $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, summed.
+A full adder mapped onto the kit's cells takes two sg13g2_xnor2_1, two sg13g2_nor2_1 and one sg13g2_a21oi_1. The next table sets FA_CSRC_X1 beside it, with the kit's sizes from the SIZE lines of $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef, summed.
 
 | figure | FA_CSRC_X1 | kit-mapped full adder |
 |---|---|---|
-| width (um) | 40.32 | 13.44 |
+| width (um) | 40.32 | 13.92 |
 | height (um) | 5.04 | 3.78 |
-| sites | 84 of 0.48 um | 28 of 0.48 um |
-| area (um2) | 203.213 | 50.8032 |
+| sites | 84 of 0.48 um | 29 of 0.48 um |
+| area (um2) | 203.213 | 52.6176 |
 
-FA_CSRC_X1 takes 4.00 times the area of the kit-mapped full adder.
+FA_CSRC_X1 takes 3.86 times the area of the kit-mapped full adder.
 
 The next table gives sg13g2_xor2_1's A to X delay from its non_unate timing group in $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib and $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_slow_1p08V_125C.lib, at the middle point of the grid (input transition 329.4 ps, load 64.8 fF), beside FA_CSRC_X1's worst arc.
 
