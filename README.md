@@ -187,7 +187,7 @@ extraction at typ and slow; `signoff run signoff/rca8_kit.toml` passes on it.
 `make rca8-kit-report` copies its delays into `reports/rca8_kit_ripple.csv`, whose first lines
 name the run, and `reports/rca8_ripple.md` prints them beside our chains for comparison only.
 The kit chain's carry-out follows a rising carry-in after 1314 ps at typ and 2046 ps at slow,
-slower state, 2.2 to 2.9 times faster than our chains.
+slower state; our chains' carry paths take 2.2 to 2.9 times as long.
 
 ## 6. Liberty and Verilog
 
