@@ -256,29 +256,32 @@ pair is not complementary.
 
 ## 7. CI steps
 
-The times below come from one run of `.ci/run` on the commit that brought the datasheets in
-(c3ddac1), in a clean clone with an empty HOME and a copy of the shared folder beside it, on an
-8-core machine pinned to 2 cores with `taskset -c 0,1`. That run took 1862 s in all and ended
-with `SIGNOFF OPEN`, the full-swing rows of `signoff/pending` its only open items. The Debian
-packages were already installed on that machine, so on a new machine `apt-get update` and the
-install add their download time. The next table gives each step's line in the plan and its
-measured time, both on 2 cores. The `make` step is split by the characteriser's own clock, and
-the signoff time is the `make test` step less the block, pytest and the pending print.
+The times below come from one run of `.ci/run` on commit 39387d2, the first with every step of
+the block's study in `make test`, in a clean clone with an empty HOME and a copy of the shared
+folder beside it, on an 8-core machine pinned to 2 cores with `taskset -c 0,1`. That run took
+2465 s in all; `signoff run signoff/vosum.toml` ended with `SIGNOFF OPEN`, the full-swing rows
+of `signoff/pending` its only open items, and `signoff run signoff/rca8.toml` with
+`SIGNOFF PASS`. Other runs shared the machine's remaining cores during it. The Debian packages
+were already installed on that machine, so on a new machine `apt-get update` and the install
+add their download time. The next table gives each step's line in the plan and its measured
+time, both on 2 cores, in the order in which `make test` runs them. The `make` step is split by
+the characteriser's own clock, the block's steps and the ripple comparison's by the clocks that
+the Makefile prints, and the `vosum.toml` time is the `make test` step less all the others.
 
 | step | budget | measured |
 |---|---|---|
-| apt and pip installs, then every cell's GDS and LEF, the extraction of BIAS and the adders, the Verilog models and the datasheets into `build/` (`make`) | 3 min + 3 min | 187 s |
-| characterisation of the six cells at both corners into `build/lib/` (in `make`; 6,476 transients) | 18 min | 741 s |
-| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders, the sizing grid's settled-release decks and the characteriser's own ngspice checks | 5 min | 300 s (1,064 tests) |
-| rca8_all place and route, with the placed check and the block's report (`make block`) | 4 min | 33 s |
-| signoff run vosum.toml, five planted faults included | 20 min | about 595 s |
-| pending print | 1 min | under 1 s |
+| apt and pip installs, then every cell's GDS and LEF, the extraction of BIAS and the adders, the Verilog models and the datasheets into `build/` (`make`) | 3 min + 3 min | about 220 s |
+| characterisation of the six cells at both corners into `build/lib/` (in `make`; 6,476 transients) | 18 min | 884 s |
+| rca8_all place and route, with the placed check and the block's report (`make block`) | 4 min | 27 s |
+| signoff run vosum.toml, five planted faults included | 20 min | about 680 s |
+| signoff run rca8.toml: drc 71 s, lvs 5 s, pex 5 s, the ripple bench at three corners 119 s, one planted fault 163 s | 6 min | 284 s |
+| the ripple comparison: the block's extraction 5.4 s, the SPEF 0.3 s, OpenSTA at two corners and the report 3.9 s, and the pending print | 1 min | 10 s |
+| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders, the sizing grid's settled-release decks, the characteriser's own ngspice checks and the block's second readings | 5 min | 349 s (1,259 tests) |
 
-Every step is inside its line, pytest by under a second; in the two clean-clone runs after it,
-on 6e9dd95 and 74ec4ef, each of which shared the machine with the other, pytest took 352 s,
-over its line, which is a row of `signoff/pending`. The characterisation's line holds
-the whole library of twelve cells, whose projection from this run's cost per transient is about
-21 minutes; that projection is a row of `signoff/pending`. pytest spends about 110 s building
-five perturbations of FA_CSINK_X1's plan, one worker per core that the process may use, and
-each adder's build in `make` is spent mostly in the grid router's negotiation. Each planted
-layout fault rebuilds only its own cell.
+Every step is inside its line but pytest, which is 49 s over it, a row of `signoff/pending`.
+The characterisation took 741 s in an earlier run on c3ddac1 that had the machine to itself;
+its line holds the whole library of twelve cells, whose projection from that run's cost per
+transient is about 21 minutes, also a row of `signoff/pending`. pytest spends about 110 s
+building five perturbations of FA_CSINK_X1's plan, one worker per core that the process may
+use, and each adder's build in `make` is spent mostly in the grid router's negotiation. Each
+planted layout fault rebuilds only its own cell; the block's planted fault rebuilds the block.
