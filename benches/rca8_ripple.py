@@ -24,8 +24,12 @@ SLEW_PS = 96.6           # carry-in 20-80 % time: a point of the kit's input-tra
 SUPPLY = "VDD_block"
 LOAD_FF = swing.CLOAD_FF  # on every sum bit and the last carry-out, as in the library's benches
 LEAD_NS = 0.5            # operating point held before the first edge
-WINDOW_NS = 9.0          # from an edge to the next; the slowest chain settles within it at the slow corner
-STEP_PS = 50             # largest solver step: against 10 ps it moved no delay by more than 0.4 % (slow corner)
+# From an edge to the next: FA_CSRC_X1's last sum bit, the slowest output, settles within it at
+# the slow corner.
+WINDOW_NS = 9.0
+# The solver's largest step. Against a step of 10 ps it moved no delay under 5 ns by more than
+# 0.4 % at the slow corner, and it takes a run there from about 140 s to about 60 s.
+STEP_PS = 50
 LEVEL_SHARE = 0.1        # an output at a window's end within 10 % of its rail
 STATES = (("ab10", 1, 0), ("ab01", 0, 1))
 EDGES = ("rise", "fall")
