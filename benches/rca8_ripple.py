@@ -28,7 +28,7 @@ LEAD_NS = 0.5            # operating point held before the first edge
 # the slow corner.
 WINDOW_NS = 9.0
 # The solver's largest step. Against a step of 10 ps it moved no delay under 5 ns by more than
-# 0.4 % at the slow corner, and it takes a run there from about 140 s to about 60 s.
+# 0.4 % at the slow corner.
 STEP_PS = 50
 LEVEL_SHARE = 0.1        # an output at a window's end within 10 % of its rail
 STATES = (("ab10", 1, 0), ("ab01", 0, 1))
