@@ -13,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import rca8_ripple  # noqa: E402
+import ripple  # noqa: E402
 
 from vosum.char import deck as D  # noqa: E402
 from vosum.sizing import SizingError, run_deck  # noqa: E402
@@ -28,7 +29,6 @@ STOP_NS = 3.0          # at the slow corner the second stage's CO crosses 50 % 1
 # ps at typ, and 1 ps ended the pair's run in a time step too small at its last point.
 STEP_PS = 2
 LEVEL_SHARE = 0.1      # an output at the end of a run within 10 % of its rail
-STA_LIMIT_S = 120      # one OpenSTA run; one past it has hung
 STA_LINE = re.compile(r"^(\w+) = (\S+)$")
 STA_NAMES = ("stage1_arrival_s", "stage2_arrival_s", "co1_slew_ns", "cin_paths",
              "alone_arrival_s", "equivalent_arrival_s")
@@ -244,17 +244,10 @@ def run_sta(folder, corner, measured):
     script = folder / "cpl_stage.tcl"
     script.write_text(sta_script(corner, measured))
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=folder,
-                              capture_output=True, text=True, timeout=STA_LIMIT_S)
-    except FileNotFoundError:
-        raise StageError("sta: OpenSTA is not installed")
-    except subprocess.TimeoutExpired:
-        raise StageError(f"{script}: OpenSTA did not finish in {STA_LIMIT_S} s")
-    log = folder / "sta.log"
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or done.stderr.strip():
-        raise StageError(f"{log}: OpenSTA exited with {done.returncode}")
-    return read_sta(done.stdout, log)
+        stdout, log = ripple.opensta(script)
+    except ripple.RippleError as error:
+        raise StageError(str(error))
+    return read_sta(stdout, log)
 
 
 def steps(result):

@@ -232,3 +232,25 @@ def test_corners_read_in_order_and_a_file_without_fails(tmp_path):
     path.write_text('kind = "analog"\n')
     with pytest.raises(ripple.RippleError, match="no"):
         ripple.corner_names(path)
+
+
+# ---- OpenSTA runner ----
+
+def test_opensta_output_and_log(tmp_path):
+    script = tmp_path / "ok.tcl"
+    script.write_text('puts "arrival x 1"\n')
+    stdout, log = ripple.opensta(script)
+    assert stdout.strip() == "arrival x 1" and log.read_text().strip() == "arrival x 1"
+
+
+def test_opensta_error_fails(tmp_path):
+    script = tmp_path / "bad.tcl"
+    script.write_text("read_liberty nokit.lib\n")
+    with pytest.raises(ripple.RippleError, match="OpenSTA exited"):
+        ripple.opensta(script)
+
+
+def test_opensta_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ripple.RippleError, match="not installed"):
+        ripple.opensta(tmp_path / "none.tcl")

@@ -236,17 +236,26 @@ def run_sta(corner, chains, folder, work, parasitics):
         raise RippleError(f"{parasitics}: missing")
     script = work / "paths.tcl"
     script.write_text(sta_script(corner, chains, Path(folder), Path(parasitics).resolve()))
+    stdout, log = opensta(script)
+    return read_sta_output(stdout, chains, log)
+
+
+def opensta(script):
+    """OpenSTA on one script, in the script's folder, with its log beside it: its standard
+    output. A missing tool, a time-out, an exit code or anything on standard error fails."""
+    script = Path(script).resolve()
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=work,
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], cwd=script.parent,
                               capture_output=True, text=True, timeout=STA_LIMIT_S)
     except FileNotFoundError:
         raise RippleError("sta: OpenSTA is not installed")
     except subprocess.TimeoutExpired:
         raise RippleError(f"{script}: OpenSTA did not finish in {STA_LIMIT_S} s")
-    (work / "sta.log").write_text(done.stdout + done.stderr)
+    log = script.parent / "sta.log"
+    log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or done.stderr.strip():
-        raise RippleError(f"{work / 'sta.log'}: OpenSTA exited with {done.returncode}")
-    return read_sta_output(done.stdout, chains, work / "sta.log")
+        raise RippleError(f"{log}: OpenSTA exited with {done.returncode}")
+    return done.stdout, log
 
 
 def rows(corners, with_sta, chains, delays, arrivals, rcx=None):
