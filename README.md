@@ -256,32 +256,35 @@ pair is not complementary.
 
 ## 7. CI steps
 
-The times below come from one run of `.ci/run` on commit 39387d2, the first with every step of
-the block's study in `make test`, in a clean clone with an empty HOME and a copy of the shared
-folder beside it, on an 8-core machine pinned to 2 cores with `taskset -c 0,1`. That run took
-2465 s in all; `signoff run signoff/vosum.toml` ended with `SIGNOFF OPEN`, the full-swing rows
-of `signoff/pending` its only open items, and `signoff run signoff/rca8.toml` with
-`SIGNOFF PASS`. Other runs shared the machine's remaining cores during it. The Debian packages
-were already installed on that machine, so on a new machine `apt-get update` and the install
-add their download time. The next table gives each step's line in the plan and its measured
-time, both on 2 cores, in the order in which `make test` runs them. The `make` step is split by
-the characteriser's own clock, the block's steps and the ripple comparison's by the clocks that
-the Makefile prints, and the `vosum.toml` time is the `make test` step less all the others.
+The times below come from one run of `.ci/run` on commit 1bb6542, in a clean clone with an
+empty HOME and a copy of the shared folder beside it, on an 8-core machine pinned to 2 cores
+with `taskset -c 0,1`, with no other heavy run on the machine. That run took 1864 s in all;
+`signoff run signoff/vosum.toml` ended with `SIGNOFF OPEN`, the full-swing rows of
+`signoff/pending` its only open items, and `signoff run signoff/rca8.toml` with
+`SIGNOFF PASS`. The Debian packages were already installed on that machine, so on a new
+machine `apt-get update` and the install add their download time. The next table gives each
+step's line in the plan and its measured time, both on 2 cores, in the order in which
+`make test` runs them. The `make` step is split by the characteriser's own clock, the block's
+steps and the ripple comparison's by the clocks that the Makefile prints, and the `vosum.toml`
+time is the `make test` step less all the others. signoff runs its checks side by side on the
+two cores, so the times of a run's checks add up to more than the run's.
 
 | step | budget | measured |
 |---|---|---|
-| apt and pip installs, then every cell's GDS and LEF, the extraction of BIAS and the adders, the Verilog models and the datasheets into `build/` (`make`) | 3 min + 3 min | about 220 s |
-| characterisation of the six cells at both corners into `build/lib/` (in `make`; 6,476 transients) | 18 min | 884 s |
+| apt and pip installs, then every cell's GDS and LEF, the extraction of BIAS and the adders, the Verilog models and the datasheets into `build/` (`make`) | 3 min + 3 min | about 185 s |
+| characterisation of the six cells at both corners into `build/lib/` (in `make`; 6,476 transients) | 18 min | 650 s |
 | rca8_all place and route, with the placed check and the block's report (`make block`) | 4 min | 27 s |
-| signoff run vosum.toml, five planted faults included | 20 min | about 680 s |
-| signoff run rca8.toml: drc 71 s, lvs 5 s, pex 5 s, the ripple bench at three corners 119 s, one planted fault 163 s | 6 min | 284 s |
-| the ripple comparison: the block's extraction 5.4 s, the SPEF 0.3 s, OpenSTA at two corners and the report 3.9 s, and the pending print | 1 min | 10 s |
-| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders, the sizing grid's settled-release decks, the characteriser's own ngspice checks and the block's second readings | 5 min | 349 s (1,259 tests) |
+| signoff run vosum.toml, five planted faults included | 20 min | about 500 s |
+| signoff run rca8.toml: drc 64 s, lvs 5 s, pex 5 s, the ripple bench at three corners 89 s, one planted fault 123 s | 6 min | 213 s |
+| the ripple comparison: the block's extraction 3.8 s, the SPEF 0.3 s, OpenSTA at two corners and the report 2.9 s, and the pending print | 1 min | 7 s |
+| pytest, with the kit's DRC of the primitives, router cases and placement perturbations, its LVS of BIAS, the schematic benches of the three adders, the sizing grid's settled-release decks, the characteriser's own ngspice checks and the block's second readings | 5 min | 275 s (1,310 tests) |
 
-Every step is inside its line but pytest, which is 49 s over it, a row of `signoff/pending`.
-The characterisation took 741 s in an earlier run on c3ddac1 that had the machine to itself;
-its line holds the whole library of twelve cells, whose projection from that run's cost per
-transient is about 21 minutes, also a row of `signoff/pending`. pytest spends about 110 s
-building five perturbations of FA_CSINK_X1's plan, one worker per core that the process may
-use, and each adder's build in `make` is spent mostly in the grid router's negotiation. Each
-planted layout fault rebuilds only its own cell; the block's planted fault rebuilds the block.
+Every step is inside its line in this run. In the run on 39387d2, which shared the machine with
+other runs, the same steps took 2465 s in all, the characterisation 884 s, signoff run
+rca8.toml 284 s and pytest 349 s, over its line, which is a row of `signoff/pending`. The
+characterisation's line holds the whole library of twelve cells, whose projection from the
+cost per transient of a run on c3ddac1 (741 s) is about 21 minutes, also a row of
+`signoff/pending`. pytest spends about 110 s building five perturbations of FA_CSINK_X1's plan,
+one worker per core that the process may use, and each adder's build in `make` is spent mostly
+in the grid router's negotiation. Each planted layout fault rebuilds only its own cell; the
+block's planted fault rebuilds the block.
