@@ -24,6 +24,12 @@ def listed(path, names):
     return out
 
 
+def strict_miss(misses, name):
+    """A strict expected failure for a listed case, else no mark: a listed case that comes good
+    fails the run until it is taken off its list."""
+    return [pytest.mark.xfail(strict=True, reason=misses[name])] if name in misses else []
+
+
 @pytest.fixture(scope="session")
 def root():
     return ROOT

@@ -14,7 +14,7 @@ from vosum.char import deck as D
 from vosum.char import run as R
 from vosum.char.arcs import CharError, candidates
 
-from conftest import listed
+from conftest import listed, strict_miss
 
 CELL = "FA_CSINK_X1"
 CORNER = "typ_1p20V_25C"
@@ -23,13 +23,6 @@ FOUND = candidates(CELL, "A", "S")["rise"]
 # two points of unequal load, so that each has a window of its own
 POINTS = [(FOUND[0], 18.6e-12, 1e-15), (FOUND[1], 329.4e-12, 64.8e-15)]
 MEASURES = ("tin", "tout", "ta", "tb", "settle", "before", "after", "istatic", "qsupply", "qinput")
-
-
-def miss(name):
-    """A strict expected failure for a listed case, else no mark."""
-    if name in MISSES:
-        return [pytest.mark.xfail(strict=True, reason=MISSES[name])]
-    return []
 
 
 # canned logs: made-up figures in ngspice's own wording
@@ -161,7 +154,7 @@ def test_a_short_job_runs_again_with_twice_the_window(fake):
     assert again_runs == {(CELL, CORNER): 2}
 
 
-@pytest.mark.parametrize("case", [pytest.param("progress_done", marks=miss("progress_done"))])
+@pytest.mark.parametrize("case", [pytest.param("progress_done", marks=strict_miss(MISSES, "progress_done"))])
 def test_progress_ends_with_every_run_done(fake, case):
     _, progress, _ = run_short_once(fake)
     assert progress[0] == progress[1], f"{progress[0]} of {progress[1]} runs at the end"
@@ -196,7 +189,7 @@ ABORTED = ['doAnalyses: TRAN:  Timestep too small; time = 2.0005e-10, timestep =
 @pytest.mark.parametrize("extra, code, message", [
     pytest.param(["Error: measure  tout_0  when(WHEN) : no such vector as 'v(s)'",
                   " meas tran tout_0 when v(s)=0.6 rise=1 failed!"], 0, "ngspice reported", id="another_error"),
-    pytest.param(ABORTED, 0, "ngspice reported", marks=miss("aborted_transient"), id="aborted_transient"),
+    pytest.param(ABORTED, 0, "ngspice reported", marks=strict_miss(MISSES, "aborted_transient"), id="aborted_transient"),
     pytest.param([], 1, "ngspice exited with 1", id="exit_code"),
 ])
 def test_a_short_log_with_another_failure_fails_at_once(fake, extra, code, message):

@@ -11,7 +11,7 @@ from dataclasses import replace
 from pathlib import Path
 
 import pytest
-from conftest import ROOT, listed
+from conftest import ROOT, listed, strict_miss
 
 sys.path.insert(0, str(ROOT / "blocks" / "rca8"))
 import stage  # noqa: E402
@@ -26,13 +26,6 @@ TRANSITION = stage.bench.SLEW_PS * stage.PICO
 
 def agrees(ratio):
     return LEAST < ratio <= MOST
-
-
-def miss(name):
-    """A strict expected failure for a listed case, else no mark."""
-    if name in MISSES:
-        return [pytest.mark.xfail(strict=True, reason=MISSES[name])]
-    return []
 
 
 @pytest.fixture(scope="module")
@@ -133,7 +126,7 @@ def test_estimate_doubled_or_halved_fails(result, src, tmp_path, scale):
         assert not agrees(estimate / result.bench[edge][1])
 
 
-@pytest.mark.parametrize("case", [pytest.param("swapped_edges", marks=miss("swapped_edges"))])
+@pytest.mark.parametrize("case", [pytest.param("swapped_edges", marks=strict_miss(MISSES, "swapped_edges"))])
 def test_swapped_edges_fail(result, src, tmp_path, case):
     # the log's carry-in rise and fall figures trade names
     other = {"cirise": "cifall", "cifall": "cirise"}
