@@ -10,9 +10,10 @@ Design review findings and what covers them
 --------
 
 This table holds every finding of the shared design review (its first round, IDs O, L and B,
-its second round, IDs R2, and its third round, IDs R3), the finding that building BIAS added (O2a), and the five cases
-of an earlier review of the first adder (C1 to C5). Each row gives the failing case, its
-severity, the fix or the reason there is none, and the test or run that covers it, or "open".
+its second round, IDs R2, and its third round, IDs R3), the finding that building BIAS added
+(O2a), the five cases of an earlier review of the first adder (C1 to C5), and a finding on
+the documents (D1). Each row gives the failing case, its severity, the fix or the reason there
+is none, and the test or run that covers it, or "open".
 
 Severity is high where the case breaks a cell's function or its sign-off, medium where it
 makes a reported figure wrong or a CI run fail, and low where it costs time or clarity only.
@@ -262,3 +263,9 @@ The findings follow, in the order of the shared review and then the project's ow
      - medium
      - The 32-device circuit stays a pending row until routing over the devices can wire it.
      - open: pending row ``plan:cell:FA_CPL_X1_32_devices``.
+   * - D1
+     - The README named no temperature range, yet FA_CSRC_X1 fails swing at ss, 1.08 V,
+       -40 C; the pin-capacitance method said "over its edge".
+     - medium
+     - README sections 4 and 6 state both.
+     - README text; no bench runs slow and cold.

@@ -669,8 +669,9 @@ def _ports(cell, files):
                and any(port in (device.d, device.s) for device in cell.cdl.devices)]
     if passing and logic:
         out += ["", f"In the CDL, {listed(passing)} also reach the channels of pass devices. Their "
-                    "capacitance is the charge that an ideal source gives over an edge, which includes "
-                    "charge passed on through those channels, and a real driver's strength sets the "
+                    "capacitance is the charge that an ideal source gives from the start of its ramp to "
+                    "the end of the characterisation window, which includes charge passed on "
+                    "through those channels, and a real driver's strength sets the "
                     "delay of their arcs, which the block's ripple bench measures."]
     return out
 

@@ -107,6 +107,9 @@ complementary input pairs only. FA_CSINK_X1 and FA_CPL_X1 meet full swing at bot
 extraction, with the sizes that their sizing grids chose (`reports/sizing_NAME.md`).
 FA_CSRC_X1 misses full swing at the slow corner, and its row stays in `signoff/pending`; its
 pass network is 2.0 um wide, in five fingers a device, which doubled its width.
+FA_CSRC_X1 is slowest when cold. On slow silicon at 1.08 V its sum is slower at 25 C than at
+125 C, and at -40 C it fails the full-swing row, its sum taking many times its slow-corner
+delay to restore. FA_CSINK_X1 is also slower at -40 C than at 125 C on slow silicon at 1.08 V.
 FA_CPL_X1 is the 30-device cascade of three CPL gates, not the specification's 32-device CPL
 adder, which stands in `signoff/pending` too.
 
@@ -192,7 +195,9 @@ slower state; our chains' carry paths take 2.2 to 2.9 times as long.
 ## 6. Liberty and Verilog
 
 `make` characterises the three adders at both corners of the specification on the netlists that
-`signoff extract` writes. FA_CSINK_X1 and FA_CSRC_X1 take VBN and VBP from an extracted BIAS
+`signoff extract` writes. The cells are characterised and verified at these two corners only,
+and the block's ripple bench also at fast_1p32V_m40C. The slow Liberty is not a bound at lower
+temperatures. FA_CSINK_X1 and FA_CSRC_X1 take VBN and VBP from an extracted BIAS
 that draws from a copy of VDD, so that BIAS's current is not the adder's. FA_CPL_X1 is driven as
 a dual-rail cell: each complement input switches with its input, so no illegal vector is ever
 simulated, and its VBN and VBP, which reach no device, are held at 0 V. `vosum/char/` runs
@@ -211,7 +216,7 @@ The method follows the kit's Liberty, from which it reads its numbers, as the ne
 | thresholds | delay at 50 %, transition from 20 to 80 %, the input a straight ramp |
 | side state | every side state and input edge that switches the output, run at the grid's four corner points; the one with the largest sum of delays, and any other that is more than 2 % slower at one of those points, is swept over all 49 points in one ngspice process that alters its sources and loads point by point, and each table point takes the slowest of them |
 | window | 1.5 ns and 40 ps per fF of load after the input ramp; a sweep whose output has not finished its edge runs again with the window twice as long, at most twice |
-| pin capacitance | the charge the input source gives over its edge, over VDD, at the fastest input and the smallest load |
+| pin capacitance | the charge the input source gives from the start of its ramp to the end of the window, over VDD, at the fastest input and the smallest load |
 | leakage | one operating point per input vector |
 | internal energy | the supply's charge over the window, less the static current of the start vector up to the output's 50 % crossing and of the end vector after it, less C V^2 of the load on a rising output |
 | max_capacitance | the largest load of the grid at which every swept edge of the output, driven by the fastest input, is within 50 mV of its rail 2 ns after the input starts, as the full-swing rows ask |
@@ -242,8 +247,9 @@ nanowatts. At the slow corner FA_CSRC_X1's S comes within 50 mV of its rail insi
 the grid's smallest load, 1 fF, so its Liberty gives S a max_capacitance of 1 fF there: the delay
 tables hold the 50 % crossings at every load, but above 1 fF the restore has not finished when
 the full-swing row reads S, which is its open row in `signoff/pending`. FA_CPL_X1's inputs A,
-AN, CI and CIN drive pass diffusion, so their capacitance is the charge an ideal source gives,
-10 to 13 fF, and a real driver slows its arcs; the block's ripple bench measures that.
+AN, CI and CIN drive pass diffusion, so their capacitance is the charge an ideal source gives
+over the window, 10 to 13 fF, and a real driver slows its arcs; the block's ripple bench
+measures that.
 
 `reports/char_check_NAME.md` holds second readings of each adder's results, made by
 `python -m vosum.char.check NAME` outside CI: the delay between grid points against ngspice

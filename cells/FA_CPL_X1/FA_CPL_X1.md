@@ -38,7 +38,7 @@ The next table gives the ports in the CDL's order, with the direction of the CDL
 
 In the CDL, VBN reaches no device. VBP reaches no device.
 
-In the CDL, A, AN, B, BN, CI and CIN also reach the channels of pass devices. Their capacitance is the charge that an ideal source gives over an edge, which includes charge passed on through those channels, and a real driver's strength sets the delay of their arcs, which the block's ripple bench measures.
+In the CDL, A, AN, B, BN, CI and CIN also reach the channels of pass devices. Their capacitance is the charge that an ideal source gives from the start of its ramp to the end of the characterisation window, which includes charge passed on through those channels, and a real driver's strength sets the delay of their arcs, which the block's ripple bench measures.
 
 ## 3. Devices
 
