@@ -247,9 +247,8 @@ nanowatts. At the slow corner FA_CSRC_X1's S comes within 50 mV of its rail insi
 the grid's smallest load, 1 fF, so its Liberty gives S a max_capacitance of 1 fF there: the delay
 tables hold the 50 % crossings at every load, but above 1 fF the restore has not finished when
 the full-swing row reads S, which is its open row in `signoff/pending`. FA_CPL_X1's inputs A,
-AN, CI and CIN drive pass diffusion, so their capacitance is the charge an ideal source gives
-over the window, 10 to 13 fF, and a real driver slows its arcs; the block's ripple bench
-measures that.
+AN, CI and CIN drive pass diffusion, so their capacitance is the charge an ideal source gives,
+10 to 13 fF, and a real driver slows its arcs; the block's ripple bench measures that.
 
 `reports/char_check_NAME.md` holds second readings of each adder's results, made by
 `python -m vosum.char.check NAME` outside CI: the delay between grid points against ngspice
